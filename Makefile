@@ -1,0 +1,47 @@
+# Robgyra build
+
+PYTHON ?= python3
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = ota
+
+.PHONY: vco netlists layouts benches test unit signoff clean
+
+vco: netlists layouts benches
+
+# Schematic netlists
+netlists: $(CELLS:%=netlist/%.spice)
+
+netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.py
+	$(PYTHON) -m robgyra.schematic $*
+
+# Device cells and block layouts
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/devices/done: layout/devices.tcl design/sizing.toml robgyra/layout_params.py
+	mkdir -p build/devices
+	$(PYTHON) -m robgyra.layout_params > build/devices/params.tcl
+	cd build/devices && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/devices.tcl < /dev/null
+	touch $@
+
+build/gds/%.gds: layout/%.py layout/common.py build/devices/done
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+# Testbench decks
+benches:
+	$(PYTHON) -m robgyra.benches
+
+# Tests and sign-off
+test: vco unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run signoff/vco.toml; status=$$?; \
+	echo "Open rows in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
+
+clean:
+	rm -rf build netlist/*.spice

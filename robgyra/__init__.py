@@ -1,0 +1,1 @@
+"""Robgyra sine oscillator and its gm/ID sizing tool."""

@@ -1,0 +1,71 @@
+"""Sizing file access"""
+
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "sizing.toml"
+
+# OTA instances: group, drain, gate, source, bulk, units of the group's device
+OTA_MOS = [
+    ("XMin1", "input", "d1", "inp", "s1", "vss", 1),
+    ("XMin2", "input", "d2", "inn", "s2", "vss", 1),
+    ("XMt1", "tail", "s1", "ix", "vss", "vss", 1),
+    ("XMt2", "tail", "s2", "ix", "vss", "vss", 1),
+    ("XMxr", "tail", "ix", "ix", "vss", "vss", 2),
+    ("XMpn", "tail", "pb", "ix", "vss", "vss", 2),
+    ("XMc1", "correction", "s1", "iy", "vss", "vss", 1),
+    ("XMc2", "correction", "s2", "iy", "vss", "vss", 1),
+    ("XMpr", "fold", "pb", "pb", "vdd", "vdd", 1),
+    ("XMp1", "fold", "d1", "pb", "vdd", "vdd", 1),
+    ("XMp2", "fold", "d2", "pb", "vdd", "vdd", 1),
+    ("XMd1", "diode", "d1", "d1", "cs", "vss", 1),
+    ("XMd2", "diode", "d2", "d2", "cs", "vss", 1),
+    ("XMq1", "gain", "o1", "d1", "ct", "vss", 1),
+    ("XMq2", "gain", "o2", "d2", "ct", "vss", 1),
+    ("XMy", "ytail", "ct", "iy", "vss", "vss", 1),
+    ("XMyr", "ytail", "iy", "iy", "vss", "vss", 1),
+    ("XMo1", "mirror_p", "o1", "o1", "vdd", "vdd", 1),
+    ("XMo1m", "mirror_p", "nm", "o1", "vdd", "vdd", 1),
+    ("XMo2", "mirror_p", "o2", "o2", "vdd", "vdd", 1),
+    ("XMo2m", "mirror_p", "out", "o2", "vdd", "vdd", 1),
+    ("XMn", "mirror_n", "nm", "nm", "vss", "vss", 1),
+    ("XMnm", "mirror_n", "out", "nm", "vss", "vss", 1),
+]
+
+# OTA passives: name, kind, first terminal, second terminal
+OTA_PASSIVE = [
+    ("XRe", "re", "s1", "s2"),
+    ("XRd", "rd", "cs", "vss"),
+    ("XCe", "ce", "s1", "s2"),
+]
+
+OTA_PORTS = ["inp", "inn", "out", "ix", "iy", "vdd", "vss"]
+
+
+class SizingError(Exception):
+    pass
+
+
+def load(path=SIZING):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing file {path} not found")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing file {path} is not TOML: {error}") from error
+    if "ota" not in data:
+        raise SizingError(f"sizing file {path} has no [ota] table")
+    return data
+
+
+def mos_size(data, group, units=1):
+    """Total width, length and finger count of one instance of a group."""
+    try:
+        device = data["ota"]["device"][group]
+        fingers = int(device["fingers"]) * units
+        return device["model"], device["w"] * fingers, device["l"], fingers
+    except KeyError as error:
+        raise SizingError(f"sizing file lacks {error} for OTA device {group}") from error
