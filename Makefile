@@ -32,8 +32,13 @@ build/gds/%.gds: layout/%.py layout/common.py build/devices/done
 benches:
 	$(PYTHON) -m robgyra.benches
 
-# Tests and sign-off
-test: vco unit signoff
+# Tests and sign-off, each stage timed
+test:
+	@for stage in vco unit signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "=== make $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -v tests

@@ -1,0 +1,97 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan, and the cases of the second review, with the test or run that covers each. A finding whose test does not exist yet says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With C = C1*C2/(C1+C2), node x swings twice the output and drives g3 and g4 out of their input range.
+     - serious
+     - C = 4*C1*C2/(C1+C2), that is C = 2 pF with C1 = C2 = 1 pF, and R = 20 kOhm.
+     - Not covered yet. The gyrator bench and the sizing tool's headroom table will print the swing of a, b and x at every corner.
+   * - R2
+     - The plan's Gm formula was low by a factor of 2, so the oscillator would have run near 36 MHz.
+     - serious
+     - Gm = 2*(IY/(2*IP - IX))/(n*RE + 2/gm_in).
+     - tests/test_ota_formula.py compares the simulated Gm of the OTA schematic with the formula at the nominal IY at every corner, with n and gm_in from the operating point.
+   * - R3
+     - Gain-cell diodes on a replica of the IY tail break KCL or remove the tuning.
+     - serious
+     - Folded input with pfet sources of IX per side, and the diode pair's common source on a resistor carrying IX.
+     - tests/test_ota_saturation.py prints every device's drain-source voltage against its saturation voltage at the smallest and largest IY at every corner, and fails on a device out of saturation. The ota_dc bench shows Gm proportional to IY.
+   * - R4
+     - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
+     - serious
+     - CE across RE cancels the excess phase, with a lead resistor in series with C as the fallback, and a gain-cell length of at most 0.25 um.
+     - Partly covered. The ota_ac bench prints the phase of Gm at 10, 20 and 30 MHz. The gyrator Q bench and the run without the amplifier are not built yet.
+   * - R5
+     - The trim range is short at the ss corner with high capacitance.
+     - serious
+     - N0 = 58 and ND = 72, a trim gain of 0.806 to 1.236.
+     - Not covered yet. The trim row at ss and 27 C and a DAC bench over all 32 codes will cover it.
+   * - R6
+     - The OTA Gm drifts about -1000 ppm/K through the 2/gm_in term.
+     - serious for the drift row
+     - The trim row is held at 27 C. A drift study will cancel the drift with a tracking temperature coefficient on RX or with local feedback on the input devices.
+     - Not covered yet. The drift bench is a stretch row.
+   * - R7
+     - The tail fault could not be planted, because the four gyrator OTAs are one cell.
+     - serious
+     - Fault patches change the gyrator's schematic and layout for g1 or g2 only, and a bench that finds no oscillation prints a failing figure.
+     - Not covered yet. The two fault entries come with the gyrator and the top cell.
+   * - R8
+     - Start-up misses 2 us at the lowest bench frequency from an undefined kick.
+     - serious
+     - A defined kick of about 50 mV on node b released by en.
+     - Not covered yet. The startup rows cover it.
+   * - R9
+     - The CI time budget did not close.
+     - serious
+     - Benches start near the settled amplitude, the trim search runs in one deck, and the run count is planned.
+     - Not covered yet. The CI log times each stage, and the first extracted top netlist will confirm the time per run.
+   * - R10
+     - With vcm at 0.9 V the input pair's tail leaves saturation at the trough at ss and 0 C.
+     - serious
+     - vcm of about 1.0 V and input devices sized for a low VGS.
+     - tests/test_ota_saturation.py runs ss_cold with a 0.15 V peak differential input of both polarities. The ota_dc bench gives input_range_mv at every corner.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification and simulated nothing. Each case below was worked through against the plan as it stands. Where the part is not built yet, the rule that answers the case is written into the reason of the pending row of that part, so that it is in force when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - case
+     - what was found
+     - rule
+     - status
+   * - 1
+     - The trim gain (58 + code)/72 is 1 at code 14, not at code 16. If the nominal itune gives 20 MHz at code 16, the DAC reaches only 58/74 = 0.784 to 89/74 = 1.203 of it, against the 0.82 to 1.23 that the spread table needs. A slow die with 2 % mismatch stays about 2 % low at code 31. The case holds.
+     - The nominal itune is the current that gives 20 MHz at tt, 27 C and code 14. The tune and predict benches stay at code 16, whose gain is 74/72 = 1.028.
+     - Not built yet. The rule stands in the pending rows of trim_accuracy and trim_accuracy_mismatch.
+   * - 2
+     - The CI budget counted 20 s of one core for each run, but every run simulates 2 us at 20 s per us. The 144 runs take about 96 core-minutes, or 48 minutes on 2 cores, and CI would take about 79 minutes against the limit of 60. The fallback of fewer mismatch samples is not open, because the specification fixes 10 samples. The case holds.
+     - Benches are budgeted by simulated time. A deck other than startup simulates its settling plus 8 periods of its own frequency and no more (under 1 us at 20 MHz, about 1.2 us at 7 MHz). The number of samples is never cut.
+     - Not built yet. The rule stands in the pending row of the top cell.
+   * - 3
+     - No row or bench reads the amplitude at `out`, so an oscillator that settles at 50 mVpp passes every row. The case holds.
+     - run20 and both ends of the tune sweep print the peak-to-peak voltage at `out`, and a project test fails when it lies outside 0.2 to 0.3 Vpp at any corner.
+     - Not built yet. The rule stands in the pending rows of thd and tuning_low.
+   * - 4
+     - A run without oscillation prints 0 MHz, and tuning_low (a maximum of 10 MHz) passes it. run20 prints freq_mhz = 0, and the low supply current of a dead circuit passes supply_current. The case holds.
+     - A run that finds no oscillation prints, for every figure of its bench, a value beyond that figure's limit (for example fmin_mhz = 999, fmax_mhz = 0, idd_ma = 999, thd_pct = 999, error_pct = 100).
+     - Not built yet. The rule stands in the pending rows of tuning_low and supply_current. The OTA benches already fail a run whose figure cannot be measured.

@@ -1,0 +1,53 @@
+# Robgyra
+
+Robgyra is a trimmable sine local oscillator for 10 to 30 MHz on SKY130 at 1.8 V, and the gm/ID sizing tool that sizes it. The oscillator is a Colpitts VCO whose inductor is a floating OTA-C gyrator (four matched CMOS OTAs and a MIM capacitor), with amplitude limiting and a 5-bit bias-current trim DAC. The frequency is set by the current into the `itune` pin and trimmed once per die at 27 C.
+
+The first block that is built is the OTA. The gyrator, amplifier, limiter, trim DAC, bias block and the top cell follow. What is not met or not built yet is listed in signoff/pending.
+
+## What you need
+
+| tool | used for |
+|---|---|
+| ngspice | every simulation, with the SKY130 models under `$PDK_ROOT/sky130A` |
+| xschem | schematics and their netlists |
+| Magic | device cells from the PDK's generators |
+| KLayout (the Python module `klayout`) | placing and wiring the block layouts |
+| netgen | LVS, called by `signoff` |
+| `signoff` | the project's sign-off command (drc, lvs, extraction and the specification benches) |
+| Python 3.11 with numpy, scipy, jinja2, klayout and pytest | the `robgyra` package, bench post-processing and tests |
+
+`PDK_ROOT` must point to the folder that holds `sky130A`.
+
+## Building and testing
+
+On a fresh machine, install the Python package into a virtual environment and put it first on your path:
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e ".[test]"
+    export PATH="$PWD/.venv/bin:$PATH"
+
+Then the two commands are:
+
+    make vco     # builds every netlist, layout and testbench deck from source
+    make test    # runs the tests and `signoff run signoff/vco.toml`, then prints signoff/pending
+
+`make vco` reads design/sizing.toml and writes netlist/, build/devices/, build/gds/ and build/benches/. `make test` builds first, so it also works on a clean tree. The CI script .ci/run does the same from an empty home folder and installs what is missing.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the block is not finished.
+
+## Repository
+
+| path | contents |
+|---|---|
+| robgyra/ | the sizing tool, the netlist and deck generators and the measurement code that benches call |
+| design/ | sizing.toml, the device sizes every view is built from |
+| xschem/ | schematics and symbols |
+| benches/ | ngspice testbench templates |
+| layout/ | Magic Tcl for the device cells and klayout.db scripts for the block layouts |
+| signoff/ | vco.toml, the locked specification vco.limits.toml and the pending list |
+| doc/ | the OTA design notes and the design review table |
+| tests/ | pytest tests, own test inputs in tests/cases |
+
+## OTA
+
+The OTA is described in doc/ota.rst, with its ports, operating point and how its sizes were chosen. Its testbenches are `ota_dc` (Gm linearity against IY and the input range) and `ota_ac` (Gm, phase, output resistance and capacitances at three IY values).
