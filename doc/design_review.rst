@@ -95,3 +95,47 @@ The second review read the plan and the specification and simulated nothing. Eac
      - A run without oscillation prints 0 MHz, and tuning_low (a maximum of 10 MHz) passes it. run20 prints freq_mhz = 0, and the low supply current of a dead circuit passes supply_current. The case holds.
      - A run that finds no oscillation prints, for every figure of its bench, a value beyond that figure's limit (for example fmin_mhz = 999, fmax_mhz = 0, idd_ma = 999, thd_pct = 999, error_pct = 100).
      - Not built yet. The rule stands in the pending rows of tuning_low and supply_current. The OTA benches already fail a run whose figure cannot be measured.
+
+Review of the plan changes
+--------------------------
+
+Four changes were made to the plan while the OTA was built: the IY share in the input tails of the OTA (A), the nominal itune at code 14 (B), the CI budget by simulated time (C), and the rule for runs without oscillation (D). They were given, with the specification and the plan only, to a reviewer who had no part in them, and who worked concrete cases with the kit's models in ngspice. The findings and what was done about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - change
+     - case
+     - severity
+     - action
+   * - A
+     - The share of IY comes out of the gain-cell diodes, whose current falls from 14.3 to 12.8 uA over the IY range, so the gain-cell pole is no longer fixed. In a gyrator of four OTAs with an ideal 2 pF, the Q at 30 MHz at ff and 70 C was about -12 with the change and -24 without, and about 5.0 and 4.3 at ss and 0 C.
+     - serious
+     - The gyrator fails gyrator_q at ff and 70 C with or without the change, so CE or the lead resistor at x must be sized per corner at the 30 MHz IY, with the diode current as it is. This belongs to the gyrator and stays open under the row gyrator_q.
+   * - A
+     - The share is IY/49 per side at tt, IY/59 at ss and 0 C and IY/40 at ff and 70 C, not IY/40 as first written.
+     - minor
+     - The OTA notes give the simulated shares. The sizing tool must take the share from simulation, not from the width ratio.
+   * - C
+     - An FFT window of 8 periods of the predicted frequency has bins 12.5 % apart, so a true 7 % error reads 12.5 % and a true 5 % error reads 0 %.
+     - serious
+     - The frequency of every bench is read from zero crossings over at least 8 measured periods, never from the FFT bin of a window set by the prediction. This rule stands in the pending row of predict_error.
+   * - C
+     - At ss and 70 C the lowest tune point is about 6.7 MHz, so 8 periods take 1.19 us. With startup at 2 us per run, only about 0.35 us of settling per run is left in the budget.
+     - minor
+     - The budget is recomputed per bench when the top cell is extracted. Corners and samples are never cut.
+   * - D
+     - A run that decays from its .ic shows 8 clean periods and 0.23 Vpp over the record, and a run that never starts reaches "90 % of its settled amplitude" at once, so no run is ever found dead.
+     - serious
+     - A run is oscillating only if the amplitude of its last two periods is above 0.1 Vpp and within 10 % of the two periods before. out_vpp and the start-up reference amplitude are taken over the last periods. This rule stands in the pending rows of tuning_low and startup.
+   * - D
+     - linearity_pct and the drift have no sentinel, and one dead tune point would set fmax_mhz = 0 although the top of the range works.
+     - minor
+     - Sentinels are given per point and per figure, with linearity_pct = 999.
+   * - none
+     - The OTA input range at IY = 20 uA with an ideal IX of 30 uA is 182 mV at ff and 0 C and 196 mV at ff and 70 C, under the 200 mV row. It passes when IX follows RX, as the bias block will make it.
+     - serious
+     - The OTA testbenches take IX from a copy of RE in the testbench (IX = VREF/RX), as the bias block will. The figure is in the sign-off run.
+
+Change B survived every case tried: the codes needed lie between about 3 and 27 at every trim corner. The reviewer also found change A sound for Gm linearity (0.5 to 1.2 % over the corners), for the input range at the largest IY, for the headroom of the IY tail, for mismatch of the correction devices and for the amplifier OTA.
