@@ -1,0 +1,413 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ports} -360 -680 0 0 0.5 0.5 {}
+T {OTA} -360 -960 0 0 0.8 0.8 {}
+T {Sizes are read from the Tcl array ota, which robgyra.schematic writes from design/sizing.toml.} -360 -880 0 0 0.3 0.3 {}
+T {Bias} 40 -820 0 0 0.5 0.5 {}
+T {Input pair, tails and fold} 660 -820 0 0 0.5 0.5 {}
+T {Gain cell} 2140 -820 0 0 0.5 0.5 {}
+T {Output mirrors} 3240 -820 0 0 0.5 0.5 {}
+N 80 -200 -70 -200 {}
+N 270 -200 420 -200 {}
+N 270 -600 420 -600 {}
+N 120 -200 175 -200 {}
+N 175 -200 230 -200 {}
+N 80 -230 80 -260 {}
+N 80 -260 175 -260 {}
+N 175 -260 175 -200 {}
+N 80 -260 80 -300 {}
+N 230 -600 230 -540 {}
+N 230 -540 270 -540 {}
+N 270 -570 270 -540 {}
+N 270 -540 270 -230 {}
+N 720 -200 870 -200 {}
+N 1040 -200 1190 -200 {}
+N 1040 -600 1190 -600 {}
+N 1040 -400 1190 -400 {}
+N 1540 -400 1390 -400 {}
+N 1540 -600 1390 -600 {}
+N 1540 -200 1390 -200 {}
+N 1860 -200 1710 -200 {}
+N 1040 -570 1040 -500 {}
+N 1040 -500 1040 -430 {}
+N 1040 -500 990 -500 {}
+N 1040 -370 1040 -330 {}
+N 1040 -330 1040 -290 {}
+N 1040 -290 1040 -270 {}
+N 1040 -270 1040 -230 {}
+N 720 -230 720 -290 {}
+N 720 -290 1040 -290 {}
+N 1540 -570 1540 -500 {}
+N 1540 -500 1540 -430 {}
+N 1540 -500 1590 -500 {}
+N 1540 -370 1540 -330 {}
+N 1540 -330 1540 -290 {}
+N 1540 -290 1540 -270 {}
+N 1540 -270 1540 -230 {}
+N 1860 -230 1860 -290 {}
+N 1860 -290 1540 -290 {}
+N 1040 -330 1170 -330 {}
+N 1170 -330 1410 -330 {}
+N 1170 -270 1410 -270 {}
+N 1410 -270 1540 -270 {}
+N 2180 -400 2030 -400 {}
+N 2360 -400 2510 -400 {}
+N 2780 -400 2630 -400 {}
+N 2960 -400 3110 -400 {}
+N 2220 -400 2320 -400 {}
+N 2820 -400 2920 -400 {}
+N 2220 -400 2220 -460 {}
+N 2220 -460 2180 -460 {}
+N 2180 -430 2180 -460 {}
+N 2180 -460 2180 -500 {}
+N 2920 -400 2920 -460 {}
+N 2920 -460 2960 -460 {}
+N 2960 -430 2960 -460 {}
+N 2960 -460 2960 -500 {}
+N 2360 -430 2360 -500 {}
+N 2780 -430 2780 -500 {}
+N 2360 -370 2360 -320 {}
+N 2360 -320 2570 -320 {}
+N 2780 -370 2780 -320 {}
+N 2780 -320 2570 -320 {}
+N 2570 -200 2420 -200 {}
+N 2750 -200 2900 -200 {}
+N 2570 -320 2570 -230 {}
+N 2610 -200 2660 -200 {}
+N 2660 -200 2710 -200 {}
+N 2750 -230 2750 -260 {}
+N 2750 -260 2660 -260 {}
+N 2660 -260 2660 -200 {}
+N 2750 -260 2750 -300 {}
+N 2180 -370 2180 -330 {}
+N 2180 -330 2180 -280 {}
+N 2180 -330 2130 -330 {}
+N 2960 -370 2960 -330 {}
+N 2180 -220 2180 -100 {}
+N 3280 -600 3130 -600 {}
+N 3460 -600 3610 -600 {}
+N 3880 -600 3730 -600 {}
+N 4060 -600 4210 -600 {}
+N 3460 -200 3310 -200 {}
+N 3880 -200 4030 -200 {}
+N 3320 -600 3420 -600 {}
+N 3920 -600 4020 -600 {}
+N 3320 -600 3320 -540 {}
+N 3320 -540 3280 -540 {}
+N 3280 -570 3280 -540 {}
+N 3280 -540 3280 -500 {}
+N 4020 -600 4020 -540 {}
+N 4020 -540 4060 -540 {}
+N 4060 -570 4060 -540 {}
+N 4060 -540 4060 -500 {}
+N 3500 -200 3670 -200 {}
+N 3670 -200 3840 -200 {}
+N 3460 -570 3460 -400 {}
+N 3460 -400 3460 -260 {}
+N 3460 -260 3460 -230 {}
+N 3460 -260 3670 -260 {}
+N 3670 -260 3670 -200 {}
+N 3460 -400 3400 -400 {}
+N 3880 -570 3880 -400 {}
+N 3880 -400 3880 -230 {}
+N 3880 -400 3960 -400 {}
+N 270 -630 270 -700 {}
+N 1040 -630 1040 -700 {}
+N 1540 -630 1540 -700 {}
+N 3280 -630 3280 -700 {}
+N 3460 -630 3460 -700 {}
+N 3880 -630 3880 -700 {}
+N 4060 -630 4060 -700 {}
+N 270 -700 1040 -700 {}
+N 1040 -700 1540 -700 {}
+N 1540 -700 3280 -700 {}
+N 3280 -700 3460 -700 {}
+N 3460 -700 3880 -700 {}
+N 3880 -700 4060 -700 {}
+N 80 -170 80 -100 {}
+N 270 -170 270 -100 {}
+N 720 -170 720 -100 {}
+N 1040 -170 1040 -100 {}
+N 1540 -170 1540 -100 {}
+N 1860 -170 1860 -100 {}
+N 2570 -170 2570 -100 {}
+N 2750 -170 2750 -100 {}
+N 3460 -170 3460 -100 {}
+N 3880 -170 3880 -100 {}
+N 80 -100 270 -100 {}
+N 270 -100 720 -100 {}
+N 720 -100 1040 -100 {}
+N 1040 -100 1540 -100 {}
+N 1540 -100 1860 -100 {}
+N 1860 -100 2180 -100 {}
+N 2180 -100 2570 -100 {}
+N 2570 -100 2750 -100 {}
+N 2750 -100 3460 -100 {}
+N 3460 -100 3880 -100 {}
+C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 -560 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -300 -480 0 0 {name=p4 lab=ix}
+C {devices/ipin.sym} -300 -440 0 0 {name=p5 lab=iy}
+C {devices/iopin.sym} -300 -400 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -300 -360 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 1 {name=Mxr
+L=tcleval($ota(XMxr,L))
+W=tcleval($ota(XMxr,W))
+nf=tcleval($ota(XMxr,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -70 -200 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=Mpn
+L=tcleval($ota(XMpn,L))
+W=tcleval($ota(XMpn,W))
+nf=tcleval($ota(XMpn,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=Mpr
+L=tcleval($ota(XMpr,L))
+W=tcleval($ota(XMpr,W))
+nf=tcleval($ota(XMpr,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l4 sig_type=std_logic lab=ix}
+C {devices/lab_pin.sym} 270 -540 0 1 {name=l5 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=Mc1
+L=tcleval($ota(XMc1,L))
+W=tcleval($ota(XMc1,W))
+nf=tcleval($ota(XMc1,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 -200 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -200 0 0 {name=Mt1
+L=tcleval($ota(XMt1,L))
+W=tcleval($ota(XMt1,W))
+nf=tcleval($ota(XMt1,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1190 -200 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -600 0 0 {name=Mp1
+L=tcleval($ota(XMp1,L))
+W=tcleval($ota(XMp1,W))
+nf=tcleval($ota(XMp1,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1190 -600 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -400 0 0 {name=Min1
+L=tcleval($ota(XMin1,L))
+W=tcleval($ota(XMin1,W))
+nf=tcleval($ota(XMin1,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1190 -400 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -400 0 1 {name=Min2
+L=tcleval($ota(XMin2,L))
+W=tcleval($ota(XMin2,W))
+nf=tcleval($ota(XMin2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 -400 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -600 0 1 {name=Mp2
+L=tcleval($ota(XMp2,L))
+W=tcleval($ota(XMp2,W))
+nf=tcleval($ota(XMp2,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 -600 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 1 {name=Mt2
+L=tcleval($ota(XMt2,L))
+W=tcleval($ota(XMt2,W))
+nf=tcleval($ota(XMt2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 -200 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -200 0 1 {name=Mc2
+L=tcleval($ota(XMc2,L))
+W=tcleval($ota(XMc2,W))
+nf=tcleval($ota(XMc2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1710 -200 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 -600 0 0 {name=l14 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1580 -600 0 1 {name=l15 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1000 -400 0 0 {name=l16 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1580 -400 0 1 {name=l17 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1000 -200 0 0 {name=l18 sig_type=std_logic lab=ix}
+C {devices/lab_pin.sym} 1580 -200 0 1 {name=l19 sig_type=std_logic lab=ix}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l20 sig_type=std_logic lab=iy}
+C {devices/lab_pin.sym} 1900 -200 0 1 {name=l21 sig_type=std_logic lab=iy}
+C {devices/lab_pin.sym} 990 -500 0 0 {name=l22 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1590 -500 0 1 {name=l23 sig_type=std_logic lab=d2}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1170 -300 2 1 {name=Re
+L=tcleval($ota(XRe,L))
+mult=1
+model=res_xhigh_po_0p69
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1410 -300 0 0 {name=Ce
+W=tcleval($ota(XCe,W))
+L=tcleval($ota(XCe,L))
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1150 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 -330 0 0 {name=l25 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1540 -270 0 1 {name=l26 sig_type=std_logic lab=s2}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 1 {name=Md1
+L=tcleval($ota(XMd1,L))
+W=tcleval($ota(XMd1,W))
+nf=tcleval($ota(XMd1,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2030 -400 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -400 0 0 {name=Mq1
+L=tcleval($ota(XMq1,L))
+W=tcleval($ota(XMq1,W))
+nf=tcleval($ota(XMq1,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2510 -400 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -400 0 1 {name=Mq2
+L=tcleval($ota(XMq2,L))
+W=tcleval($ota(XMq2,W))
+nf=tcleval($ota(XMq2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2630 -400 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -400 0 0 {name=Md2
+L=tcleval($ota(XMd2,L))
+W=tcleval($ota(XMd2,W))
+nf=tcleval($ota(XMd2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3110 -400 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -500 0 0 {name=l31 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2960 -500 0 1 {name=l32 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 2360 -500 0 0 {name=l33 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 2780 -500 0 1 {name=l34 sig_type=std_logic lab=o2}
+C {sky130_fd_pr/nfet_01v8.sym} 2590 -200 0 1 {name=My
+L=tcleval($ota(XMy,L))
+W=tcleval($ota(XMy,W))
+nf=tcleval($ota(XMy,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -200 0 0 {name=Myr
+L=tcleval($ota(XMyr,L))
+W=tcleval($ota(XMyr,W))
+nf=tcleval($ota(XMyr,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2900 -200 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2570 -320 0 0 {name=l37 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 2750 -300 0 1 {name=l38 sig_type=std_logic lab=iy}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2180 -250 2 1 {name=Rd
+L=tcleval($ota(XRd,L))
+mult=1
+model=res_xhigh_po_0p69
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2130 -330 0 0 {name=l39 sig_type=std_logic lab=cs}
+C {devices/lab_pin.sym} 2960 -330 0 1 {name=l40 sig_type=std_logic lab=cs}
+C {devices/lab_pin.sym} 2160 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 1 {name=Mo1
+L=tcleval($ota(XMo1,L))
+W=tcleval($ota(XMo1,W))
+nf=tcleval($ota(XMo1,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3130 -600 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -600 0 0 {name=Mo1m
+L=tcleval($ota(XMo1m,L))
+W=tcleval($ota(XMo1m,W))
+nf=tcleval($ota(XMo1m,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3610 -600 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 1 {name=Mo2m
+L=tcleval($ota(XMo2m,L))
+W=tcleval($ota(XMo2m,W))
+nf=tcleval($ota(XMo2m,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3730 -600 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4040 -600 0 0 {name=Mo2
+L=tcleval($ota(XMo2,L))
+W=tcleval($ota(XMo2,W))
+nf=tcleval($ota(XMo2,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4210 -600 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 -200 0 1 {name=Mn
+L=tcleval($ota(XMn,L))
+W=tcleval($ota(XMn,W))
+nf=tcleval($ota(XMn,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3310 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 -200 0 0 {name=Mnm
+L=tcleval($ota(XMnm,L))
+W=tcleval($ota(XMnm,W))
+nf=tcleval($ota(XMnm,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4030 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 -500 0 0 {name=l48 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 4060 -500 0 1 {name=l49 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 3400 -400 0 0 {name=l50 sig_type=std_logic lab=nm}
+C {devices/lab_pin.sym} 3960 -400 0 1 {name=l51 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 270 -700 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l53 sig_type=std_logic lab=vss}
