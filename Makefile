@@ -18,10 +18,11 @@ netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.
 # Device cells and block layouts
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/devices/done: layout/devices.tcl design/sizing.toml robgyra/layout_params.py
+build/devices/done: layout/devices.tcl design/sizing.toml robgyra/layout_params.py robgyra/sizing.py
 	mkdir -p build/devices
 	$(PYTHON) -m robgyra.layout_params > build/devices/params.tcl
-	cd build/devices && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/devices.tcl < /dev/null
+	cd build/devices && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/devices.tcl < /dev/null > magic.log
+	grep '^devices:' build/devices/magic.log
 	touch $@
 
 build/gds/%.gds: layout/%.py layout/common.py build/devices/done
