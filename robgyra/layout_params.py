@@ -1,0 +1,62 @@
+"""Unit device parameters for the layout"""
+
+import sys
+
+from robgyra.sizing import OTA_MOS, OTA_PASSIVE, SizingError, load, mos_size
+
+# Every MOS unit is one finger with its gate contact on top, so that units can share diffusion
+MOS_LAYOUT = {"nf": 1, "guard": 0, "topc": 1, "botc": 0}
+
+
+def unit_name(group):
+    return f"ota_{group}"
+
+
+def passive_name(kind):
+    return f"ota_{kind}"
+
+
+def units(data):
+    """Generator name and parameters of every unit cell, in drawing order."""
+    cells = []
+    for group in dict.fromkeys(row[1] for row in OTA_MOS):
+        model, width, length, fingers = mos_size(data, group)
+        params = {"w": round(width / fingers, 4), "l": length} | MOS_LAYOUT
+        cells.append((unit_name(group), model, params))
+    ota = data["ota"]
+    for _, kind, _, _ in OTA_PASSIVE:
+        for table in ("resistor", "capacitor"):
+            if kind in ota.get(table, {}):
+                passive = ota[table][kind]
+                params = {"w": passive["w"], "l": passive["l"]}
+                if table == "resistor":
+                    params["guard"] = 0
+                cells.append((passive_name(kind), passive["model"], params))
+                break
+        else:
+            raise SizingError(f"sizing file lacks the OTA passive {kind}")
+    return cells
+
+
+def tcl(cells):
+    lines = ["# OTA unit devices, written by robgyra.layout_params", "set units {"]
+    for name, model, params in cells:
+        pairs = " ".join(f"{key} {value}" for key, value in params.items())
+        lines.append(f"    {{{name} {model} {{{pairs}}}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        data = load()
+        cells = units(data)
+    except (SizingError, KeyError) as error:
+        print(f"layout_params: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(tcl(cells))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
