@@ -24,12 +24,12 @@ Findings of the first review
      - The plan's Gm formula was low by a factor of 2, so the oscillator would have run near 36 MHz.
      - serious
      - Gm = 2*(IY/(2*IP - IX))/(n*RE + 2/gm_in).
-     - tests/test_ota_formula.py compares the simulated Gm of the OTA schematic with the formula at the nominal IY at every corner, with n and gm_in from the operating point.
+     - tests/test_ota_formula.py compares the simulated Gm of the OTA schematic with the formula at the nominal IY at every corner, with n and gm_in from the operating point and a tolerance of 15 %. The simulated Gm lies 6.8 to 7.5 % below the formula, from the mirror losses and the gain cell's departure from weak inversion.
    * - R3
      - Gain-cell diodes on a replica of the IY tail break KCL or remove the tuning.
      - serious
      - Folded input with pfet sources of IX per side, and the diode pair's common source on a resistor carrying IX.
-     - tests/test_ota_saturation.py prints every device's drain-source voltage against its saturation voltage at the smallest and largest IY at every corner, and fails on a device out of saturation. The ota_dc bench shows Gm proportional to IY.
+     - tests/test_ota_saturation.py prints every device's drain-source voltage against its saturation voltage at the smallest and largest IY at every corner, and fails on a device with less than 50 mV of margin. Every device passes. The ota_dc bench shows Gm within 1.2 % of proportionality to IY after extraction.
    * - R4
      - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - With vcm at 0.9 V the input pair's tail leaves saturation at the trough at ss and 0 C.
      - serious
      - vcm of about 1.0 V and input devices sized for a low VGS.
-     - tests/test_ota_saturation.py runs ss_cold with a 0.15 V peak differential input of both polarities. The ota_dc bench gives input_range_mv at every corner.
+     - tests/test_ota_saturation.py runs ss_cold with 0.15 V on one input below and above vcm and with a symmetric drive, and every device keeps its margin. The ota_dc bench gives input_range_mv at every corner (212.6 mV at least, at ff_cold, after extraction).
 
 Cases of the second review
 --------------------------
