@@ -5,9 +5,19 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = ota
 
-.PHONY: vco netlists layouts benches test unit signoff clean
+.PHONY: vco gmid sizing netlists layouts benches test unit signoff clean
 
-vco: netlists layouts benches
+vco:
+	$(MAKE) --no-print-directory gmid
+	$(MAKE) --no-print-directory sizing
+	$(MAKE) --no-print-directory netlists layouts benches
+
+# gm/ID tables and the sizing tool
+gmid:
+	$(PYTHON) -m robgyra gmid
+
+sizing:
+	$(PYTHON) -m robgyra size design/vco.toml --out design/sizing.toml --report build/sizing/report.md
 
 # Schematic netlists
 netlists: $(CELLS:%=netlist/%.spice)

@@ -39,13 +39,3 @@ def ota_netlist():
 @pytest.fixture
 def ota_bias():
     return benches.bias(sizing.load())
-
-
-@pytest.fixture
-def ota_mos(ota_netlist):
-    """MOS instances of the OTA netlist."""
-    found = [i for i in spice.instances(ota_netlist, "ota") if "fet" in i.model]
-    if not found:
-        pytest.fail(f"{ota_netlist} holds no MOS instance in the ota subcircuit")
-    return found
-

@@ -1,0 +1,7 @@
+"""robgyra as a module"""
+
+import sys
+
+from robgyra.cli import main
+
+sys.exit(main())

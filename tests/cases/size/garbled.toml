@@ -1,0 +1,2 @@
+[target
+f_min_mhz = 10
