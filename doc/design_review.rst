@@ -19,7 +19,7 @@ Findings of the first review
      - With C = C1*C2/(C1+C2), node x swings twice the output and drives g3 and g4 out of their input range.
      - serious
      - C = 4*C1*C2/(C1+C2), that is C = 2 pF with C1 = C2 = 1 pF, and R = 20 kOhm.
-     - Not covered yet. The gyrator bench and the sizing tool's headroom table will print the swing of a, b and x at every corner.
+     - Partly covered. The sizing report gives the least margin of every OTA device above vdsat plus 50 mV with 0.15 V on one input at every corner (29 mV at least, XMc1 at ss_cold). The gyrator bench that prints the swing of a, b and x is not built yet.
    * - R2
      - The plan's Gm formula was low by a factor of 2, so the oscillator would have run near 36 MHz.
      - serious
@@ -34,12 +34,12 @@ Findings of the first review
      - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
      - serious
      - CE across RE cancels the excess phase, with a lead resistor in series with C as the fallback, and a gain-cell length of at most 0.25 um.
-     - Partly covered. The ota_ac bench prints the phase of Gm at 10, 20 and 30 MHz. The gyrator Q bench and the run without the amplifier are not built yet.
+     - Partly covered. The ota_ac bench prints the phase of Gm at 10, 20 and 30 MHz, and the sizing report gives the inductor Q from the loop model at both ends of the tuning range at every corner. The report shows a negative Q at ff_cold and ff_hot, so CE must be sized for a small lead at the worst corner, which stays open under gyrator_q. The gyrator Q bench and the run without the amplifier are not built yet.
    * - R5
      - The trim range is short at the ss corner with high capacitance.
      - serious
      - N0 = 58 and ND = 72, a trim gain of 0.806 to 1.236.
-     - Not covered yet. The trim row at ss and 27 C and a DAC bench over all 32 codes will cover it.
+     - Partly covered. The sizing report gives the trim gain needed at every corner from the prediction, 0.873 to 1.151, inside 0.806 to 1.236. The trim row and a DAC bench over all 32 codes are not built yet.
    * - R6
      - The OTA Gm drifts about -1000 ppm/K through the 2/gm_in term.
      - serious for the drift row
@@ -54,7 +54,7 @@ Findings of the first review
      - Start-up misses 2 us at the lowest bench frequency from an undefined kick.
      - serious
      - A defined kick of about 50 mV on node b released by en.
-     - Not covered yet. The startup rows cover it.
+     - Partly covered. The sizing report gives the start-up time from the closed-loop roots at each corner's lowest bench frequency, 0.68 to 0.71 us with 0.5 us of bias settling. The startup rows are not built yet.
    * - R9
      - The CI time budget did not close.
      - serious

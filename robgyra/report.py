@@ -120,7 +120,7 @@ def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizin
             f"{ends[0][0] / 1e6:.2f} to {ends[1][0] / 1e6:.2f} | {ends[0][2]:.1f} to {ends[1][2]:.1f} | "
             f"{needed:.3f}{trim_note} | {start * 1e6:.2f} | {worst.margin * 1e3:.0f} ({worst.name}) |"
         )
-    lines += ["", f"The trim DAC covers a gain of {trim_low:.3f} to {trim_high:.3f}. The headroom is the least margin of any device over the source of saturation, with one input at vcm and {SWING} V above or below it, at the largest IY.", ""]
+    lines += ["", f"The trim DAC covers a gain of {trim_low:.3f} to {trim_high:.3f}. The headroom is the least margin of any device above what saturation needs (vdsat plus 50 mV), with one input at vcm and {SWING} V above or below it, at the largest IY.", ""]
 
     # Supply current
     tt = predict.characterization(data, "tt")

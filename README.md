@@ -2,7 +2,7 @@
 
 Robgyra is a trimmable sine local oscillator for 10 to 30 MHz on SKY130 at 1.8 V, and the gm/ID sizing tool that sizes it. The oscillator is a Colpitts VCO whose inductor is a floating OTA-C gyrator (four matched CMOS OTAs and a MIM capacitor), with amplitude limiting and a 5-bit bias-current trim DAC. The frequency is set by the current into the `itune` pin and trimmed once per die at 27 C.
 
-The first block that is built is the OTA. The gyrator, amplifier, limiter, trim DAC, bias block and the top cell follow. What is not met or not built yet is listed in signoff/pending.
+The OTA and the sizing tool are built. The gyrator, amplifier, limiter, trim DAC, bias block and the top cell follow. What is not met or not built yet is listed in signoff/pending.
 
 ## What you need
 
@@ -28,10 +28,12 @@ On a fresh machine, install the Python package into a virtual environment and pu
 
 Then the two commands are:
 
-    make vco     # builds every netlist, layout and testbench deck from source
-    make test    # runs the tests and `signoff run signoff/vco.toml`, then prints signoff/pending
+    make vco     # sweeps the gm/ID tables, sizes the OTA, and builds every netlist, layout and testbench deck
+    make test    # builds, runs the tests and `signoff run signoff/vco.toml`, then prints signoff/pending
 
-`make vco` reads design/sizing.toml and writes netlist/, build/devices/, build/gds/ and build/benches/. `make test` builds first, so it also works on a clean tree. The CI script .ci/run does the same from an empty home folder and installs what is missing.
+`make vco` sweeps the gm/ID tables into build/gmid (about a minute on 2 cores), runs the sizing tool on design/vco.toml, which writes design/sizing.toml and build/sizing/report.md, and then writes netlist/, build/devices/, build/gds/ and build/benches/ from the sizing file. `make test` builds first, so it also works on a clean tree. The CI script .ci/run does the same from an empty home folder, installs what is missing, and fails when the sizing it writes differs from the committed design/sizing.toml.
+
+The sizing tool is described in doc/sizing.rst. Its commands are `robgyra gmid`, `robgyra size design/vco.toml` and `robgyra predict --corner NAME --itune AMPS --code N`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the block is not finished.
 
@@ -40,12 +42,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | contents |
 |---|---|
 | robgyra/ | the sizing tool, the netlist and deck generators and the measurement code that benches call |
-| design/ | sizing.toml, the device sizes every view is built from |
+| design/ | vco.toml, the sizing target, and sizing.toml, the tool's output that every view is built from |
 | xschem/ | schematics and symbols |
 | benches/ | ngspice testbench templates |
 | layout/ | Magic Tcl for the device cells and klayout.db scripts for the block layouts |
 | signoff/ | vco.toml, the locked specification vco.limits.toml and the pending list |
-| doc/ | the OTA design notes and the design review table |
+| doc/ | the OTA design notes, the sizing tool's guide and the design review table |
 | tests/ | pytest tests, own test inputs in tests/cases |
 
 ## OTA
