@@ -296,6 +296,11 @@ def size(target_path=target.TARGET, out=sizing.SIZING, workers=2, report_path=No
     gm1 = amplifier["gm1_r"] / r
     iy1 = iy_for_gm(result["characterization"]["tt"], gm1 * 1e6)
     vdd, vcm = data["target"]["vdd"], ota["vcm"]
+    unit = caps["c1"] / data["tank"]["c1_units"]
+    result["gyrator"] = {
+        "c_unit_side_um": passives.mim_side(unit, work / "unit"),
+        "c_units": round(caps["c"] / unit),
+    }
     result["tank"] = {
         "c_pf": round(caps["c"] * 1e12, 4),
         "c1_pf": round(caps["c1"] * 1e12, 4),

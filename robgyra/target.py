@@ -11,7 +11,7 @@ TARGET = ROOT / "design" / "vco.toml"
 
 SECTIONS = {
     "target": ["f_min_mhz", "f_max_mhz", "f_center_mhz", "vdd", "load_ff", "amplitude_vpp", "supply_current_ma", "startup_us", "corners"],
-    "tank": ["c1_pf", "wiring_fraction"],
+    "tank": ["c1_pf", "c1_units", "wiring_fraction"],
     "spread": ["gm", "parasitic", "mismatch", "margin"],
     "trim": ["n0", "nd", "codes", "bench_code", "nominal_code"],
     "ota": [

@@ -14,6 +14,7 @@ corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # Tank and gyrator capacitors
 [tank]
 c1_pf = 1.0
+c1_units = 4
 wiring_fraction = 0.03
 
 # Frequency spread before trim, as fractions
