@@ -3,7 +3,7 @@
 PYTHON ?= python3
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = ota
+CELLS = ota gyrator
 
 .PHONY: vco gmid sizing netlists layouts benches test unit signoff clean
 
@@ -22,8 +22,10 @@ sizing:
 # Schematic netlists
 netlists: $(CELLS:%=netlist/%.spice)
 
-netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.py
+netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.py robgyra/sizing.py
 	$(PYTHON) -m robgyra.schematic $*
+
+netlist/gyrator.spice: xschem/ota.sch xschem/ota.sym
 
 # Device cells and block layouts
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -38,6 +40,9 @@ build/devices/done: layout/devices.tcl design/sizing.toml robgyra/layout_params.
 build/gds/%.gds: layout/%.py layout/common.py build/devices/done
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# The gyrator places the OTA cell
+build/gds/gyrator.gds: build/gds/ota.gds
 
 # Testbench decks
 benches:

@@ -169,6 +169,19 @@ class Canvas:
             else:
                 self.box(cut, box.cx - half, centre - half, box.cx + half, centre + half)
 
+    def grid(self, cut, box):
+        """As many cuts as fit in a box, centred in it."""
+        size, space = VIAS[cut][2], VIAS[cut][3]
+        pitch = size + space
+        columns = max(1, (box.width - size) // pitch + 1)
+        rows = max(1, (box.height - size) // pitch + 1)
+        x0 = snap_down(box.x1 + (box.width - (columns - 1) * pitch - size) / 2)
+        y0 = snap_down(box.y1 + (box.height - (rows - 1) * pitch - size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(cut, x, y, x + size, y + size)
+
     def label(self, text, metal, x, y):
         layer = self.layout.layer(*LABELS[metal])
         self.top.shapes(layer).insert(db.Text(text, db.Trans(db.Vector(snap(x), snap(y)))))

@@ -1,4 +1,4 @@
-# OTA unit devices from Magic's generators
+# Unit devices from Magic's generators
 
 source params.tcl
 

@@ -5,26 +5,28 @@ import sys
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
-from robgyra import sizing
+from robgyra import passives, sizing, target
 
 TEMPLATES = sizing.ROOT / "benches"
 DECKS = sizing.ROOT / "build" / "benches"
+GYRATOR_POINTS = 12
 
 
 class BenchError(Exception):
     pass
 
 
-def number(table, key, minimum=0.0, maximum=math.inf):
+def number(table, key, minimum=0.0, maximum=math.inf, section="ota"):
     try:
         value = table[key]
     except KeyError:
-        raise BenchError(f"sizing file lacks ota.{key}") from None
+        raise BenchError(f"sizing file lacks {section}.{key}") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"ota.{key} = {value!r} is not a number")
+        raise BenchError(f"{section}.{key} = {value!r} is not a number")
     if not minimum < value < maximum:
-        raise BenchError(f"ota.{key} = {value} is outside {minimum} to {maximum}")
+        raise BenchError(f"{section}.{key} = {value} is outside {minimum} to {maximum}")
     return float(value)
 
 
@@ -68,30 +70,98 @@ def bias(data):
     }
 
 
-def render(templates=TEMPLATES, decks=DECKS, sizing_path=sizing.SIZING):
-    """Render every deck template with the sizing file's values."""
-    context = bias(sizing.load(sizing_path))
-    sources = sorted(Path(templates).glob("*.sp.j2"))
-    if not sources:
-        raise BenchError(f"no deck templates in {templates}")
+def gyrator(data, target_path=target.TARGET):
+    """IY grid over the characterised range, MIM sizes and the load of the gyrator bench."""
+    # Span every corner's characterised IY range
+    tables = data.get("characterization")
+    if not isinstance(tables, dict) or not tables:
+        raise BenchError("sizing file has no [characterization] tables")
+    lows, highs = [], []
+    for corner, table in tables.items():
+        iy = table.get("iy_ua") if isinstance(table, dict) else None
+        if not isinstance(iy, list) or len(iy) < 2:
+            raise BenchError(f"characterization.{corner}.iy_ua must list at least two currents")
+        iy = [number({"iy_ua": value}, "iy_ua", section=f"characterization.{corner}") for value in iy]
+        if any(b <= a for a, b in zip(iy, iy[1:])):
+            raise BenchError(f"characterization.{corner}.iy_ua does not rise")
+        lows.append(iy[0])
+        highs.append(iy[-1])
+    low, high = min(lows), max(highs)
+    if not high > low:
+        raise BenchError(f"the characterised IY range {low} to {high} uA is empty")
+    grid = np.geomspace(low, high, GYRATOR_POINTS)
+    points = [
+        {"label": f"iy{k}", "iy_ua": round(float(iy), 4), "gyrator_ua": round(4 * float(iy), 4)}
+        for k, iy in enumerate(grid, start=1)
+    ]
 
-    environment = jinja2.Environment(
+    # Read the capacitors
+    unit, tank = data.get("gyrator"), data.get("tank")
+    if not isinstance(unit, dict) or not isinstance(tank, dict):
+        raise BenchError("sizing file lacks the table [gyrator] or [tank]")
+    units = unit.get("c_units")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise BenchError(f"gyrator.c_units = {units!r} is not a positive whole number")
+    c1 = number(tank, "c1_pf", section="tank")
+    c2 = number(tank, "c2_pf", section="tank")
+    if c1 != c2:
+        raise BenchError(f"the bench builds C2 like C1 from tank.c1_side_um, but c1_pf = {c1} and c2_pf = {c2}")
+
+    try:
+        load = target.load(target_path)["target"]["load_ff"]
+    except target.TargetError as error:
+        raise BenchError(str(error)) from None
+    return {
+        "gyrator_points": points,
+        "c_units": units,
+        "c_unit_side_um": number(unit, "c_unit_side_um", section="gyrator"),
+        "tank_side_um": number(tank, "c1_side_um", section="tank"),
+        "mim_model": passives.MIM,
+        "load_ff": float(load),
+    }
+
+
+def environment(templates=TEMPLATES):
+    return jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(templates)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+
+
+def context(data):
+    return bias(data) | gyrator(data)
+
+
+def deck_text(name, data, templates=TEMPLATES):
+    """One deck rendered with the sizing file's values, for example gyrator_ac."""
+    source = f"{name}.sp.j2"
+    try:
+        return environment(templates).get_template(source).render(context(data))
+    except jinja2.TemplateError as error:
+        raise BenchError(f"{Path(templates) / source}: {error}") from error
+
+
+def render(templates=TEMPLATES, decks=DECKS, sizing_path=sizing.SIZING):
+    """Render every deck template with the sizing file's values."""
+    values = context(sizing.load(sizing_path))
+    sources = sorted(Path(templates).glob("*.sp.j2"))
+    if not sources:
+        raise BenchError(f"no deck templates in {templates}")
+
+    loaded = environment(templates)
     Path(decks).mkdir(parents=True, exist_ok=True)
     written = []
     for source in sources:
-        target = Path(decks) / source.name.removesuffix(".j2")
+        target_deck = Path(decks) / source.name.removesuffix(".j2")
         try:
-            text = environment.get_template(source.name).render(context)
+            text = loaded.get_template(source.name).render(values)
         except jinja2.TemplateError as error:
             raise BenchError(f"{source}: {error}") from error
-        target.write_text(text)
-        written.append(target)
+        target_deck.write_text(text)
+        written.append(target_deck)
     return written
 
 

@@ -2,10 +2,12 @@
 
 import sys
 
-from robgyra.sizing import OTA_MOS, OTA_PASSIVE, SizingError, load, mos_size
+from robgyra.sizing import GYRATOR_CAP, OTA_MOS, OTA_PASSIVE, SizingError, load, mos_size
 
 # Every MOS unit is one finger with its gate contact on top, so that units can share diffusion
 MOS_LAYOUT = {"nf": 1, "guard": 0, "topc": 1, "botc": 0}
+
+GYRATOR_UNIT = "gyrator_c"
 
 
 def unit_name(group):
@@ -14,6 +16,19 @@ def unit_name(group):
 
 def passive_name(kind):
     return f"ota_{kind}"
+
+
+def gyrator_unit(data):
+    """Model and side of the unit MIM capacitor of C, and the number of units."""
+    gyrator = data.get("gyrator")
+    if not isinstance(gyrator, dict) or "c_unit_side_um" not in gyrator or "c_units" not in gyrator:
+        raise SizingError("sizing file lacks [gyrator] c_unit_side_um and c_units")
+    side, count = gyrator["c_unit_side_um"], gyrator["c_units"]
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
+        raise SizingError(f"gyrator c_unit_side_um must be a positive number, not {side!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SizingError(f"gyrator c_units must be a positive whole number, not {count!r}")
+    return GYRATOR_CAP[1], float(side), count
 
 
 def units(data):
@@ -35,11 +50,13 @@ def units(data):
                 break
         else:
             raise SizingError(f"sizing file lacks the OTA passive {kind}")
+    model, side, _ = gyrator_unit(data)
+    cells.append((GYRATOR_UNIT, model, {"w": side, "l": side}))
     return cells
 
 
 def tcl(cells):
-    lines = ["# OTA unit devices, written by robgyra.layout_params", "set units {"]
+    lines = ["# Unit devices, written by robgyra.layout_params", "set units {"]
     for name, model, params in cells:
         pairs = " ".join(f"{key} {value}" for key, value in params.items())
         lines.append(f"    {{{name} {model} {{{pairs}}}}}")

@@ -10,12 +10,26 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from robgyra import benches, measure, sizing  # noqa: E402
+from robgyra import benches, gyrator, measure, sizing  # noqa: E402
 
 DC_COLUMNS = ["v-sweep", "i(vout)", "iy"]
 GM_COLUMNS = ["frequency", "i(vout)", "i(vout)", "iy", "iy"]
 INPUT_COLUMNS = ["frequency", "i(vinp)", "i(vinp)"]
 OUTPUT_COLUMNS = ["frequency", "i(vout)", "i(vout)"]
+GYRATOR_CURRENTS = ["i(vfa)", "i(vfb)", "i(vrb)", "i(vra)", "i(vout)", "i(vcu)", "i(vct)"]
+GYRATOR_LEVELS = {
+    "fb_dc": "b of the gyrator driven at a",
+    "xf_dc": "x of the gyrator driven at a",
+    "ra_dc": "a of the gyrator driven at b",
+    "xr_dc": "x of the gyrator driven at b",
+}
+GYRATOR_COLUMNS = ["frequency"] + [name for current in GYRATOR_CURRENTS for name in (current, current)]
+GYRATOR_COLUMNS += ["iy"] + list(GYRATOR_LEVELS)
+GYRATOR_REAL = {name: 1 + 2 * i for i, name in enumerate(GYRATOR_CURRENTS)}
+TUNING_MHZ = (10, 20, 30)
+
+# An undriven node further than this from vcm has lost its DC loop
+DC_LIMIT = 0.1
 
 
 def ota_dc(folder, bias):
@@ -81,7 +95,96 @@ def ota_ac(folder, bias):
     return figures
 
 
-BENCHES = {"ota_dc": ota_dc, "ota_ac": ota_ac}
+def gyrator_ac(folder, values):
+    """Inductance, Q and shunt capacitance of the gyrator at the IY that tunes the tank to 10, 20 and 30 MHz."""
+    frequency = None
+    iy, two_ports, gms, levels = [], [], [], {}
+    for point in values["gyrator_points"]:
+        label = point["label"]
+        path = folder / f"gyrator_ac_{label}.txt"
+        table = measure.read_table(path, GYRATOR_COLUMNS)
+        measure.check_column(path, table[:, GYRATOR_COLUMNS.index("iy")], point["iy_ua"] * 1e-6, "IY")
+        if frequency is None:
+            frequency = table[:, 0]
+        elif not np.array_equal(table[:, 0], frequency):
+            raise measure.MeasureError(f"the AC sweeps at {label} and iy1 differ in frequency")
+
+        def current(name):
+            return table[:, GYRATOR_REAL[name]] + 1j * table[:, GYRATOR_REAL[name] + 1]
+
+        # Take currents into the ports from the sources' branch currents
+        try:
+            two_ports.append(gyrator.TwoPort(
+                frequency, y11=-current("i(vfa)"), y12=current("i(vra)"), y21=current("i(vfb)"), y22=-current("i(vrb)"),
+            ))
+        except gyrator.GyratorError as error:
+            raise measure.MeasureError(f"{path}: {error}") from None
+        gm = current("i(vout)")[measure.frequency_index(frequency, 1e6)]
+        if gm.real <= 0:
+            raise measure.MeasureError(f"{path}: Gm of the OTA alone at 1 MHz has a real part of {gm.real:g} S")
+        iy.append(point["iy_ua"] * 1e-6)
+        gms.append(abs(gm))
+        for name, node in GYRATOR_LEVELS.items():
+            levels[f"{node} at IY = {point['iy_ua']:g} uA"] = table[0, GYRATOR_COLUMNS.index(name)]
+
+        # Keep the MIM capacitances of the first point
+        if len(iy) == 1:
+            omega = 2 * np.pi * frequency
+            c_units = (-current("i(vcu)")).imag / omega
+            c_tank = (-current("i(vct)")).imag / omega
+            if np.any(c_units <= 0) or np.any(c_tank <= 0):
+                raise measure.MeasureError(f"{path}: a MIM capacitance is not positive")
+
+    # Check the DC of every undriven node
+    try:
+        node, offset = gyrator.largest_offset(levels, values["vcm"])
+    except gyrator.GyratorError as error:
+        raise measure.MeasureError(str(error)) from None
+    if abs(offset) > DC_LIMIT:
+        raise measure.MeasureError(
+            f"{node} sits {offset * 1e3:+.0f} mV from vcm, beyond {DC_LIMIT * 1e3:.0f} mV, so its DC loop has failed"
+        )
+
+    first = measure.frequency_index(frequency, 1e6)
+    figures = [
+        ("dc_offset_mv", offset * 1e3),
+        ("c_pf", c_units[first] * 1e12),
+        ("c_tank_pf", c_tank[first] * 1e12),
+    ]
+    c_a = c_tank
+    c_b = c_tank + values["load_ff"] * 1e-15
+    try:
+        for k, two_port in enumerate(two_ports, start=1):
+            found = gyrator.resonance(two_port, c_a, c_b)
+            if found.side != "inside":
+                raise measure.MeasureError(f"the resonance at IY = {iy[k - 1] * 1e6:g} uA lies {found.side} the sweep")
+            figures.append((f"fres_mhz_iy{k}", found.frequency / 1e6))
+        tuned = []
+        for megahertz in TUNING_MHZ:
+            tuning = gyrator.tune(iy, two_ports, c_a, c_b, megahertz * 1e6)
+            tuned.append(tuning)
+
+            # Compare L with C/Gm^2 for the MIM units alone and the lone OTA's Gm at 1 MHz
+            gm = gyrator.at_iy(iy, gms, tuning.iy)
+            c = gyrator.interpolate(frequency, c_units, tuning.frequency)
+            omega = 2 * np.pi * tuning.frequency
+            figures += [
+                (f"iy_{megahertz}mhz_ua", tuning.iy * 1e6),
+                (f"q_{megahertz}mhz", tuning.q),
+                (f"l_uh_{megahertz}mhz", tuning.inductance * 1e6),
+                (f"rs_ohm_{megahertz}mhz", tuning.resistance),
+                (f"l_ratio_{megahertz}mhz", tuning.inductance / (c / gm**2)),
+                (f"ca_ff_{megahertz}mhz", tuning.shunt_a.imag / omega * 1e15),
+                (f"cb_ff_{megahertz}mhz", tuning.shunt_b.imag / omega * 1e15),
+            ]
+        figures.append(("q_least", gyrator.least_q(tuned).q))
+    except gyrator.GyratorError as error:
+        raise measure.MeasureError(str(error)) from None
+    return figures
+
+
+BENCHES = {"ota_dc": ota_dc, "ota_ac": ota_ac, "gyrator_ac": gyrator_ac}
+CONTEXTS = {"ota_dc": benches.bias, "ota_ac": benches.bias, "gyrator_ac": benches.context}
 
 
 def main(arguments):
@@ -96,8 +199,8 @@ def main(arguments):
         folder = Path(folder)
         if not folder.is_dir():
             raise measure.MeasureError(f"run folder {folder} not found")
-        bias = benches.bias(sizing.load())
-        figures = BENCHES[name](folder, bias)
+        values = CONTEXTS[name](sizing.load())
+        figures = BENCHES[name](folder, values)
     except (measure.MeasureError, benches.BenchError, sizing.SizingError) as error:
         print(f"post {name}: {error}", file=sys.stderr)
         return 1

@@ -88,8 +88,8 @@ def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizin
     nominal = itune_for(vco["target"]["f_center_mhz"] * 1e6, "tt", vco["trim"]["nominal_code"], sizing_path, target_path, data)
     bench_code = vco["trim"]["bench_code"]
     lines += ["## Tuning", "", f"The tuning bench sweeps itune from {low * 1e6:.2f} to {high * 1e6:.2f} uA at code {bench_code}. The nominal itune, which gives {vco['target']['f_center_mhz']} MHz at tt and code {vco['trim']['nominal_code']}, is {nominal * 1e6:.3f} uA.", ""]
-    header = "| corner | gm_in*RE | Gm at ends (uS) | f at ends (MHz) | Q at ends | trim gain needed | start-up (us) | worst headroom (mV) |"
-    lines += ["## Corners", "", header, "|---|---|---|---|---|---|---|---|"]
+    header = "| corner | gm_in*RE | Gm at ends (uS) | f at ends (MHz) | Q at ends | Gm1*R needed at ends | trim gain needed | start-up (us) | worst headroom (mV) |"
+    lines += ["## Corners", "", header, "|---|---|---|---|---|---|---|---|---|"]
     n0, nd, codes = vco["trim"]["n0"], vco["trim"]["nd"], vco["trim"]["codes"]
     trim_low, trim_high = n0 / nd, (n0 + codes - 1) / nd
     for corner in corners:
@@ -98,12 +98,16 @@ def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizin
         for itune in (low, high):
             found = predict.frequency(corner, itune, bench_code, sizing_path, target_path)
             circuit = corner_loop(data, vco, corner, itune, bench_code, found.frequency)
-            ends.append((found.frequency, circuit.g1.gm, loop.inductor(found.frequency, circuit).q, circuit))
+            ends.append((found.frequency, circuit.g1.gm, loop.inductor(found.frequency, circuit).q, circuit, found.gm1_r))
         f_nominal = predict.frequency(corner, nominal, vco["trim"]["nominal_code"], sizing_path, target_path).frequency
         needed = vco["target"]["f_center_mhz"] * 1e6 / f_nominal
         trim_note = "" if trim_low <= needed <= trim_high else " (outside the DAC)"
-        growth = loop.closed_loop(ends[0][3]).startup_rate()
-        start = loop.startup_time(growth, kick=KICK, amplitude=max(vco["target"]["amplitude_vpp"]) / 2)
+        # Start-up at the low end, or the reason it does not start
+        closed = loop.closed_loop(ends[0][3])
+        if closed.status == "grows":
+            start = f"{loop.startup_time(closed.growth, kick=KICK, amplitude=max(vco['target']['amplitude_vpp']) / 2) * 1e6:.2f}"
+        else:
+            start = f"no start ({closed.status})"
 
         # Input device and headroom with one input a peak away from vcm
         worst = None
@@ -118,9 +122,10 @@ def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizin
         lines.append(
             f"| {corner} | {gm_in * re_ohms:.2f} | {ends[0][1] * 1e6:.1f} to {ends[1][1] * 1e6:.1f} | "
             f"{ends[0][0] / 1e6:.2f} to {ends[1][0] / 1e6:.2f} | {ends[0][2]:.1f} to {ends[1][2]:.1f} | "
-            f"{needed:.3f}{trim_note} | {start * 1e6:.2f} | {worst.margin * 1e3:.0f} ({worst.name}) |"
+            f"{ends[0][4]:.2f} to {ends[1][4]:.2f} | {needed:.3f}{trim_note} | {start} | {worst.margin * 1e3:.0f} ({worst.name}) |"
         )
-    lines += ["", f"The trim DAC covers a gain of {trim_low:.3f} to {trim_high:.3f}. The headroom is the least margin of any device above what saturation needs (vdsat plus 50 mV), with one input at vcm and {SWING} V above or below it, at the largest IY.", ""]
+    design_gm1_r = data["amplifier"]["gm1_us"] * 1e-6 * data["amplifier"]["r_kohm"] * 1e3
+    lines += ["", f"The amplifier is sized for Gm1*R = {design_gm1_r:.2f} at tt. The oscillation starts only where that exceeds the Gm1*R needed. The trim DAC covers a gain of {trim_low:.3f} to {trim_high:.3f}. The headroom is the least margin of any device above what saturation needs (vdsat plus 50 mV), with one input at vcm and {SWING} V above or below it, at the largest IY.", ""]
 
     # Supply current
     tt = predict.characterization(data, "tt")

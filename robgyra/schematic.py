@@ -6,9 +6,23 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
-from robgyra.sizing import OTA_MOS, OTA_PASSIVE, OTA_PORTS, ROOT, SIZING, SizingError, load, mos_size
+from robgyra.sizing import (
+    GYRATOR_CAP,
+    GYRATOR_OTA,
+    GYRATOR_PORTS,
+    OTA_MOS,
+    OTA_PASSIVE,
+    OTA_PORTS,
+    ROOT,
+    SIZING,
+    SizingError,
+    load,
+    mos_size,
+)
 
 SCHEMATICS = ROOT / "xschem"
 NETLISTS = ROOT / "netlist"
@@ -71,28 +85,89 @@ def ota_sizes(data):
     return sizes
 
 
-# Cells whose instance sizes come from the sizing file
-CELLS = {"ota": ota_sizes}
-PORTS = {"ota": OTA_PORTS}
+def ota_instances(data):
+    """Model, nets and parameters of every OTA instance."""
+    sizes = ota_sizes(data)
+    nets = {name: [drain, gate, source, bulk] for name, _group, drain, gate, source, bulk, _units in OTA_MOS}
+
+    # Add the body terminal of the resistors, which the schematic ties to vss
+    for name, _kind, first, second in OTA_PASSIVE:
+        nets[name] = [first, second] if "W" in sizes[name] else [first, second, "vss"]
+    return {name: expected(found["model"], nets[name], found) for name, found in sizes.items()}
+
+
+def ota_tcl(data):
+    return [(name, key, value) for name, sizes in ota_sizes(data).items() for key, value in sizes.items() if key != "model"]
+
+
+def gyrator_units(data):
+    """Side and count of the unit capacitors of C."""
+    if not isinstance(data.get("gyrator"), dict):
+        raise SizingError("sizing file has no [gyrator] table")
+    side = number(entry(data, "gyrator", "c_unit_side_um"), "gyrator.c_unit_side_um")
+    count = whole(entry(data, "gyrator", "c_units"), "gyrator.c_units")
+    return side, count
+
+
+def capacitor_names(count):
+    prefix = GYRATOR_CAP[0]
+    return [f"{prefix}{index}" for index in range(1, count + 1)]
+
+
+def gyrator_instances(data):
+    """Model, nets and parameters of every gyrator instance."""
+    side, count = gyrator_units(data)
+    found = {name: expected("ota", [inp, inn, out, "ix", "iy", "vdd", "vss"], {}) for name, inp, inn, out in GYRATOR_OTA}
+    _prefix, model, top, bottom = GYRATOR_CAP
+    for name in capacitor_names(count):
+        found[name] = expected(model, [top, bottom], {"W": side, "L": side})
+    return found
+
+
+def gyrator_tcl(data):
+    side, count = gyrator_units(data)
+    group = GYRATOR_CAP[0]
+
+    # Name the units without their X, which xschem adds as the kit symbol's spiceprefix
+    names = ",".join(name.removeprefix("X") for name in capacitor_names(count))
+    return [(group, "W", side), (group, "L", side), (group, "names", names)]
+
+
+def expected(model, nets, sizes):
+    return {"model": model, "nets": nets, "parameters": {key: value for key, value in sizes.items() if key != "model"}}
+
+
+@dataclass(frozen=True)
+class Cell:
+    ports: list
+    instances: Callable
+    tcl: Callable
+    uses: tuple = ()
+
+
+# Cells whose instances come from the sizing file
+CELLS = {
+    "ota": Cell(OTA_PORTS, ota_instances, ota_tcl),
+    "gyrator": Cell(GYRATOR_PORTS, gyrator_instances, gyrator_tcl, uses=("ota",)),
+}
 
 
 def number_text(value):
     return format(value, ".10g") if isinstance(value, float) else str(value)
 
 
-def tcl_sizes(data):
-    """Tcl that sets one array per cell, indexed by instance and parameter."""
+def tcl_sizes(data, cell="ota"):
+    """Tcl that sets one array for a cell and one for each cell it uses, indexed by instance and parameter."""
     lines = ["# Sizes from the sizing file"]
-    for cell, sizes_of in CELLS.items():
-        for name, parameters in sizes_of(data).items():
-            for key, value in parameters.items():
-                if key != "model":
-                    lines.append(f"set {cell}({name},{key}) {number_text(value)}")
+    names = [cell, *CELLS[cell].uses] if cell in CELLS else []
+    for name in names:
+        for instance, key, value in CELLS[name].tcl(data):
+            lines.append(f"set {name}({instance},{key}) {number_text(value)}")
     return "\n".join(lines) + "\n"
 
 
 def parse_netlist(path):
-    """Ports and instances of the first subcircuit of an xschem netlist."""
+    """Ports and instances of every subcircuit of an xschem netlist, in the order written."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -100,63 +175,107 @@ def parse_netlist(path):
         elif raw.strip() and not raw.startswith("*"):
             lines.append(raw.strip())
 
-    ports = None
-    ends = False
-    instances = {}
+    subcircuits = {}
+    current = None
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if ends:
-            break
         if keyword == ".subckt":
-            ports = words[2:]
+            if current is not None:
+                raise SchematicError(f"{path}: .subckt {words[1] if len(words) > 1 else ''} inside {current}")
+            if len(words) < 2:
+                raise SchematicError(f"{path}: unnamed subcircuit in {line!r}")
+            current = words[1]
+            if current in subcircuits:
+                raise SchematicError(f"{path}: subcircuit {current} is written twice")
+            subcircuits[current] = (words[2:], {})
         elif keyword == ".ends":
-            ends = True
+            if current is None:
+                raise SchematicError(f"{path}: .ends outside a subcircuit")
+            current = None
+        elif current is None:
+            raise SchematicError(f"{path}: unexpected line {line!r} outside a subcircuit")
         elif keyword[0] == "x":
             nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                raise SchematicError(f"{path}: cannot read instance line {line!r}")
             parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances = subcircuits[current][1]
+            if words[0] in instances:
+                raise SchematicError(f"{path}: {words[0]} appears twice in {current}")
             instances[words[0]] = {"nets": nodes[:-1], "model": nodes[-1], "parameters": parameters}
         elif not keyword.startswith("."):
             raise SchematicError(f"{path}: unexpected line {line!r}")
-    if ports is None or not ends:
+    if current is not None:
+        raise SchematicError(f"{path}: subcircuit {current} has no .ends")
+    if not subcircuits:
         raise SchematicError(f"{path} holds no .subckt ... .ends")
-    return ports, instances
+    return subcircuits
+
+
+def matches(got, value):
+    try:
+        return got is not None and abs(float(got) - value) <= 1e-9 * max(1.0, abs(value))
+    except ValueError:
+        return False
+
+
+def check_subcircuit(cell, path, ports, instances, data):
+    """Compare one subcircuit of a netlist with the sizing file."""
+    description = CELLS[cell]
+    if ports != description.ports:
+        raise SchematicError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(description.ports)}")
+
+    if not instances:
+        raise SchematicError(f"{path}: subcircuit {cell} holds no instances, so xschem found no schematic for it")
+    want = description.instances(data)
+    missing = sorted(set(want) - set(instances))
+    extra = sorted(set(instances) - set(want))
+    if missing or extra:
+        raise SchematicError(f"{path}: {cell} instances missing {missing or 'none'}, not in the sizing file {extra or 'none'}")
+    for name, wanted in want.items():
+        found = instances[name]
+        if found["model"] != wanted["model"]:
+            raise SchematicError(f"{path}: {name} is {found['model']}, the sizing file gives {wanted['model']}")
+        if found["nets"] != wanted["nets"]:
+            raise SchematicError(f"{path}: {name} of {cell} is on {' '.join(found['nets'])}, expected {' '.join(wanted['nets'])}")
+        for key, value in wanted["parameters"].items():
+            got = found["parameters"].get(key)
+            if not matches(got, value):
+                raise SchematicError(f"{path}: {name} has {key}={got}, the sizing file gives {number_text(value)}")
+
+        # Reject multipliers, because every unit is its own instance
+        if wanted["model"] in CELLS and found["parameters"]:
+            raise SchematicError(f"{path}: {name} of {cell} carries {' '.join(found['parameters'])}; repeat the instance instead")
+        multiplier = found["parameters"].get("m")
+        if multiplier is not None and not matches(multiplier, 1):
+            raise SchematicError(f"{path}: {name} of {cell} has m={multiplier}; repeat the instance instead")
 
 
 def check_netlist(cell, path, data):
-    """Compare the instances of a netlist with the sizing file."""
+    """Compare the subcircuits of a netlist with the sizing file."""
     source = Path(path).read_text()
     for line in source.splitlines():
         if "IS MISSING" in line:
             raise SchematicError(f"{path}: xschem found no symbol for {line.strip()!r}")
         if UNRESOLVED.search(line):
             raise SchematicError(f"{path}: xschem left a value unresolved in {line.strip()!r}")
-    ports, instances = parse_netlist(path)
-    if cell in PORTS and ports != PORTS[cell]:
-        raise SchematicError(f"{path}: ports are {' '.join(ports)}, expected {' '.join(PORTS[cell])}")
-    if cell not in CELLS:
-        return instances
+    subcircuits = parse_netlist(path)
+    first = next(iter(subcircuits))
+    if first != cell:
+        raise SchematicError(f"{path}: first subcircuit is {first}, expected {cell}")
 
-    expected = CELLS[cell](data)
-    missing = sorted(set(expected) - set(instances))
-    extra = sorted(set(instances) - set(expected))
-    if missing or extra:
-        raise SchematicError(f"{path}: instances missing {missing or 'none'}, not in the sizing file {extra or 'none'}")
-    for name, want in expected.items():
-        found = instances[name]
-        if found["model"] != want["model"]:
-            raise SchematicError(f"{path}: {name} is {found['model']}, the sizing file gives {want['model']}")
-        for key, value in want.items():
-            if key == "model":
-                continue
-            got = found["parameters"].get(key)
-            try:
-                matches = got is not None and abs(float(got) - value) <= 1e-9 * max(1.0, abs(value))
-            except ValueError:
-                matches = False
-            if not matches:
-                raise SchematicError(f"{path}: {name} has {key}={got}, the sizing file gives {number_text(value)}")
-    return instances
+    # Every subcircuit called must be written in the same netlist
+    for name, (_ports, instances) in subcircuits.items():
+        for instance, found in instances.items():
+            model = found["model"]
+            if not model.startswith("sky130_fd_pr__") and model not in subcircuits:
+                raise SchematicError(f"{path}: {instance} of {name} calls {model}, which the netlist does not hold")
+
+    for name, (ports, instances) in subcircuits.items():
+        if name in CELLS:
+            check_subcircuit(name, path, ports, instances, data)
+    return subcircuits[cell][1]
 
 
 def xschem_rc():
@@ -180,7 +299,7 @@ def build(cell, sizing=SIZING, out=None, work=None):
     # Read the sizes
     print(f"schematic: reading {sizing}", flush=True)
     data = load(sizing)
-    tcl = tcl_sizes(data)
+    tcl = tcl_sizes(data, cell)
 
     xschem = shutil.which("xschem")
     if not xschem:
@@ -204,7 +323,7 @@ def build(cell, sizing=SIZING, out=None, work=None):
     setup = f"set undo_type memory; source {{{sizes}}}; set lvs_netlist 1"
     command = [xschem, "-n", "-s", "-q", "-x", "-l", str(log_file), "--rcfile", str(rc), "--tcl", setup, "-o", str(work), str(schematic)]
     environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(SCHEMATICS))
-    print(f"schematic: running xschem on {schematic.relative_to(ROOT)}", flush=True)
+    print(f"schematic: running xschem on {schematic}", flush=True)
     run = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = run.stdout + run.stderr
     if log_file.is_file():

@@ -206,8 +206,8 @@ def iy_for_gm(table, gm_us):
     return float(np.interp(gm_us, gm, iy))
 
 
-def ce_for_zero_lag(data, base, netlist_for, bias, iy, folder, workers):
-    """MIM side of CE whose OTA phase at the top frequency is zero at tt."""
+def ce_for_lag(data, base, netlist_for, bias, iy, folder, workers):
+    """MIM side of CE that gives the OTA its target phase at the top frequency at tt."""
     sides = [5.0, 7.5, 10.0]
     lags = []
     frequency = data["target"]["f_max_mhz"] * 1e6
@@ -218,9 +218,10 @@ def ce_for_zero_lag(data, base, netlist_for, bias, iy, folder, workers):
         table = characterize.sweep(netlist, "tt", [iy], bias, folder / f"ce_{side}" / "ac", workers)
         lags.append(characterize.lag_at(table, 0, frequency))
     progress("CE search: " + ", ".join(f"{s} um gives {l:+.2f} deg" for s, l in zip(sides, lags)))
-    if not lags[0] > 0 > lags[-1]:
-        raise SizeError(f"no CE between {sides[0]} and {sides[-1]} um cancels the phase at {frequency / 1e6:.0f} MHz: {lags}")
-    side = float(np.interp(0.0, lags[::-1], sides[::-1]))
+    wanted = data["ota"]["ce_lag_deg"]
+    if not lags[0] > wanted > lags[-1]:
+        raise SizeError(f"no CE between {sides[0]} and {sides[-1]} um gives {wanted} deg at {frequency / 1e6:.0f} MHz: {lags}")
+    side = float(np.interp(wanted, lags[::-1], sides[::-1]))
     return round(side * 20) / 20
 
 
@@ -273,7 +274,7 @@ def size(target_path=target.TARGET, out=sizing.SIZING, workers=2, report_path=No
 
     # CE against the phase at the top of the range
     netlist_for = write_candidate
-    ce_side = ce_for_zero_lag(data, candidate, netlist_for, bias, iy_high * 1e6, work / "ce", workers)
+    ce_side = ce_for_lag(data, candidate, netlist_for, bias, iy_high * 1e6, work / "ce", workers)
     iy_nominal = iy_for_gm(table, gm_centre * 1e6)
     iy_list = list(np.linspace(iy_low * 1e6, iy_high * 1e6, IY_POINTS))
     result = sizing_data(data, devices, re_length, rd_length, ce_side, iy_list, iy_nominal, vref)

@@ -42,6 +42,19 @@ OTA_PASSIVE = [
 
 OTA_PORTS = ["inp", "inn", "out", "ix", "iy", "vdd", "vss"]
 
+# Gyrator OTAs: name, inp, inn, out
+GYRATOR_OTA = [
+    ("XG1", "a", "vcm", "x"),
+    ("XG2", "vcm", "b", "x"),
+    ("XG3", "x", "vcm", "b"),
+    ("XG4", "vcm", "x", "a"),
+]
+
+# Unit capacitors of C: name prefix, model, top plate, bottom plate
+GYRATOR_CAP = ("XC", "sky130_fd_pr__cap_mim_m3_1", "x", "vss")
+
+GYRATOR_PORTS = ["a", "b", "vcm", "ix", "iy", "vdd", "vss"]
+
 
 class SizingError(Exception):
     pass

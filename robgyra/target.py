@@ -17,7 +17,7 @@ SECTIONS = {
     "ota": [
         "ix_ua", "input_range_v", "vcm", "rd_drop_v", "input_gm_re", "input_length_um", "gain_length_um",
         "gain_inversion_max", "tail_length_um", "tail_gm_id", "mirror_length_um", "mirror_gm_id",
-        "fold_length_um", "fold_gm_id", "correction_ratio",
+        "fold_length_um", "fold_gm_id", "correction_ratio", "ce_lag_deg",
     ],
     "amplifier": ["r_kohm", "gm1_r"],
 }
@@ -51,6 +51,8 @@ def load(path=TARGET, limits=spice.LIMITS):
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise TargetError(f"{section}.{key} = {value!r} is not a number")
+            if key == "ce_lag_deg":
+                continue
             if value < 0 or (value == 0 and key not in ("nominal_code", "bench_code")):
                 raise TargetError(f"{section}.{key} = {value} must be positive")
 
