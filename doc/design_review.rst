@@ -19,7 +19,7 @@ Findings of the first review
      - With C = C1*C2/(C1+C2), node x swings twice the output and drives g3 and g4 out of their input range.
      - serious
      - C = 4*C1*C2/(C1+C2), that is C = 2 pF with C1 = C2 = 1 pF, and R = 20 kOhm.
-     - Partly covered. The sizing report gives the least margin of every OTA device above vdsat plus 50 mV with 0.15 V on one input at every corner (29 mV at least, XMc1 at ss_cold). The gyrator bench that prints the swing of a, b and x is not built yet.
+     - tests/test_gyrator.py drives the gyrator's tank at its 20 MHz resonance at every corner and fails when the swing of x differs from that of b by more than 10 %. The ratio is 0.991 to 1.006 on the schematic. The sizing report gives the least margin of every OTA device above vdsat plus 50 mV with 0.15 V on one input at every corner (28 mV at least, XMc1 at ss_cold).
    * - R2
      - The plan's Gm formula was low by a factor of 2, so the oscillator would have run near 36 MHz.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
      - serious
      - CE across RE cancels the excess phase, with a lead resistor in series with C as the fallback, and a gain-cell length of at most 0.25 um.
-     - Partly covered. The ota_ac bench prints the phase of Gm at 10, 20 and 30 MHz, and the sizing report gives the inductor Q from the loop model at both ends of the tuning range at every corner. The report shows a negative Q at ff_cold and ff_hot, so CE must be sized for a small lead at the worst corner, which stays open under gyrator_q. The gyrator Q bench and the run without the amplifier are not built yet.
+     - The gyrator_ac bench gives the inductor Q at the IY that tunes 10, 20 and 30 MHz at every corner, and the row gyrator_q holds it at 5 or more at 30 MHz after extraction (5.5 at ss_cold, the least). tests/test_gyrator.py shows that the tank without the amplifier decays at every corner at the 10 and 30 MHz IY. The margin is small at both edges, because the phase of the OTAs spreads over nearly the whole window in which Q lies above 5 (doc/gyrator.rst).
    * - R5
      - The trim range is short at the ss corner with high capacitance.
      - serious

@@ -750,3 +750,21 @@ def tap_region(canvas, width, well, centres, rail_low=False, rail_high=False, ed
     if well == "n":
         top = high + edge if edge_high else high + half + NWELL_ENCLOSURE
         canvas.box("nwell", 0, low - half - NWELL_ENCLOSURE, width, top)
+
+
+def run(name, build, errors):
+    """Command-line entry of a layout script: build the GDS named on the command line."""
+    import sys
+    from pathlib import Path
+
+    if len(sys.argv) != 2:
+        print(f"usage: {name}.py OUTPUT.gds", file=sys.stderr)
+        return 2
+    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    try:
+        build(sys.argv[1])
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: wrote {sys.argv[1]}")
+    return 0

@@ -8,6 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 
+import common  # noqa: E402
 from common import LABELS, LAYERS, RAIL, VIAS, Box, Canvas, snap  # noqa: E402
 from robgyra.layout_params import GYRATOR_UNIT, gyrator_unit  # noqa: E402
 from robgyra.sizing import GYRATOR_OTA, GYRATOR_PORTS, SizingError, load  # noqa: E402
@@ -296,17 +297,7 @@ def build(path):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: gyrator.py OUTPUT.gds", file=sys.stderr)
-        return 2
-    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    try:
-        build(sys.argv[1])
-    except (SizingError, ValueError, FileNotFoundError) as error:
-        print(f"gyrator: {error}", file=sys.stderr)
-        return 1
-    print(f"gyrator: wrote {sys.argv[1]}")
-    return 0
+    return common.run("gyrator", build, (SizingError, ValueError, FileNotFoundError))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 
+import common  # noqa: E402
 from common import (  # noqa: E402
     COLUMN_WIDTH, EDGE, NWELL_GAP, RAIL, Canvas, Finger, Group, Passive, Plan, Row, snap, tap_region,
 )
@@ -276,17 +277,7 @@ def build(path):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: ota.py OUTPUT.gds", file=sys.stderr)
-        return 2
-    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    try:
-        build(sys.argv[1])
-    except (SizingError, ValueError, FileNotFoundError) as error:
-        print(f"ota: {error}", file=sys.stderr)
-        return 1
-    print(f"ota: wrote {sys.argv[1]}")
-    return 0
+    return common.run("ota", build, (SizingError, ValueError, FileNotFoundError))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Gyrator two-port, tank and swing"""
 
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from postrun import figures, run_post
 from robgyra import benches, gyrator, loop, measure, post, predict, sizing, spice
 
 CASES = sizing.ROOT / "tests" / "cases" / "gyrator"
@@ -267,28 +265,6 @@ def test_envelope_needs_peaks():
 
 # Post script on written sweeps
 
-def run_post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "robgyra.post", "gyrator_ac"],
-        cwd=sizing.ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
-
-
 def write_sweeps(folder, values, go_per_iy=GO_PER_IY, exponent=1.0, gm_per_iy=GM_PER_IY, levels=None):
     """Files as the deck writes them, for ideal gyrators with Gm proportional to IY."""
     omega = 2 * np.pi * SWEEP
@@ -319,7 +295,7 @@ def write_sweeps(folder, values, go_per_iy=GO_PER_IY, exponent=1.0, gm_per_iy=GM
 
 
 def test_post_good(tmp_path, values, report):
-    process = run_post(write_sweeps(tmp_path, values))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values))
     assert process.returncode == 0, process.stderr
     found = figures(process.stdout)
     load = values["load_ff"] * 1e-15
@@ -341,7 +317,7 @@ def test_post_good(tmp_path, values, report):
 def test_post_q_next_to_limit(ratio, tmp_path, values, report):
     # Choose go so that Q at the 30 MHz IY is the ratio times the limit
     iy, q = hand_tuning(30e6, values["load_ff"] * 1e-15)
-    process = run_post(write_sweeps(tmp_path, values, go_per_iy=GO_PER_IY * q / (ratio * Q_LIMIT)))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values, go_per_iy=GO_PER_IY * q / (ratio * Q_LIMIT)))
     assert process.returncode == 0, process.stderr
     found = figures(process.stdout)["q_30mhz"]
     report(f"Q at 30 MHz made {ratio * Q_LIMIT:.3f}: printed {found:.5f}")
@@ -350,7 +326,7 @@ def test_post_q_next_to_limit(ratio, tmp_path, values, report):
 
 
 def test_post_negative_q_printed(tmp_path, values, report):
-    process = run_post(write_sweeps(tmp_path, values, go_per_iy=-GO_PER_IY))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values, go_per_iy=-GO_PER_IY))
     assert process.returncode == 0, process.stderr
     found = figures(process.stdout)
     report(f"negative go: q_30mhz = {found['q_30mhz']:.4f}, q_least = {found['q_least']:.4f}")
@@ -360,7 +336,7 @@ def test_post_negative_q_printed(tmp_path, values, report):
 
 @pytest.mark.parametrize("exponent, least", [(1.3, 30), (0.7, 10)])
 def test_post_least_q_in_either_order(exponent, least, tmp_path, values, report):
-    process = run_post(write_sweeps(tmp_path, values, go_per_iy=GO_PER_IY * 80e-6 ** (1 - exponent), exponent=exponent))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values, go_per_iy=GO_PER_IY * 80e-6 ** (1 - exponent), exponent=exponent))
     assert process.returncode == 0, process.stderr
     found = figures(process.stdout)
     qs = {megahertz: found[f"q_{megahertz}mhz"] for megahertz in post.TUNING_MHZ}
@@ -371,7 +347,7 @@ def test_post_least_q_in_either_order(exponent, least, tmp_path, values, report)
 
 @pytest.mark.parametrize("gm_per_iy, message", [(1.2, "outside the IY grid"), (4.0, "above the sweep")])
 def test_post_resonance_outside_grid_fails(gm_per_iy, message, tmp_path, values, report):
-    process = run_post(write_sweeps(tmp_path, values, gm_per_iy=gm_per_iy))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values, gm_per_iy=gm_per_iy))
     report(process.stderr.strip())
     assert process.returncode != 0
     assert message in process.stderr
@@ -380,7 +356,7 @@ def test_post_resonance_outside_grid_fails(gm_per_iy, message, tmp_path, values,
 
 @pytest.mark.parametrize("offset, fails", [(0.099, False), (0.101, True), (-0.101, True)])
 def test_post_dc_offset_next_to_limit(offset, fails, tmp_path, values, report):
-    process = run_post(write_sweeps(tmp_path, values, levels={"xr_dc": values["vcm"] + offset}))
+    process = run_post("gyrator_ac", write_sweeps(tmp_path, values, levels={"xr_dc": values["vcm"] + offset}))
     report(f"x {offset * 1e3:+.0f} mV from vcm: exit {process.returncode} {process.stderr.strip()}")
     assert (process.returncode != 0) == fails
     if not fails:
@@ -390,7 +366,7 @@ def test_post_dc_offset_next_to_limit(offset, fails, tmp_path, values, report):
 def test_post_missing_file(tmp_path, values):
     write_sweeps(tmp_path, values)
     (tmp_path / "gyrator_ac_iy5.txt").unlink()
-    process = run_post(tmp_path)
+    process = run_post("gyrator_ac", tmp_path)
     assert process.returncode != 0
     assert "gyrator_ac_iy5.txt not found" in process.stderr
     assert process.stdout == ""
@@ -402,7 +378,7 @@ def test_post_missing_file(tmp_path, values):
 def test_post_bad_file(case, message, tmp_path, values, report):
     write_sweeps(tmp_path, values)
     shutil.copy(CASES / case, tmp_path / "gyrator_ac_iy3.txt")
-    process = run_post(tmp_path)
+    process = run_post("gyrator_ac", tmp_path)
     report(process.stderr.strip())
     assert process.returncode != 0
     assert "gyrator_ac_iy3.txt" in process.stderr and message in process.stderr
@@ -413,7 +389,7 @@ def test_post_stale_deck(tmp_path, values):
     write_sweeps(tmp_path, values)
     path = tmp_path / "gyrator_ac_iy1.txt"
     path.write_text(path.read_text().replace(f"{values['gyrator_points'][0]['iy_ua'] * 1e-6: .8e}", f"{1e-6: .8e}"))
-    process = run_post(tmp_path)
+    process = run_post("gyrator_ac", tmp_path)
     assert process.returncode != 0
     assert "render the decks again" in process.stderr
 

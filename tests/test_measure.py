@@ -1,14 +1,12 @@
 """OTA measurements on synthetic data"""
 
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from postrun import figures, run_post
 from robgyra import measure, post, sizing
 
 CASES = sizing.ROOT / "tests" / "cases" / "measure"
@@ -228,28 +226,6 @@ def test_read_table_bad(case, message, report):
 
 
 # Post script
-
-def run_post(bench, folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "robgyra.post", bench],
-        cwd=sizing.ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
-
 
 @pytest.fixture
 def dc_folder(tmp_path, ota_bias):

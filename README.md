@@ -2,7 +2,7 @@
 
 Robgyra is a trimmable sine local oscillator for 10 to 30 MHz on SKY130 at 1.8 V, and the gm/ID sizing tool that sizes it. The oscillator is a Colpitts VCO whose inductor is a floating OTA-C gyrator (four matched CMOS OTAs and a MIM capacitor), with amplitude limiting and a 5-bit bias-current trim DAC. The frequency is set by the current into the `itune` pin and trimmed once per die at 27 C.
 
-The OTA and the sizing tool are built. The gyrator, amplifier, limiter, trim DAC, bias block and the top cell follow. What is not met or not built yet is listed in signoff/pending.
+The OTA, the gyrator and the sizing tool are built. The amplifier, limiter, trim DAC, bias block and the top cell follow. What is not met or not built yet is listed in signoff/pending.
 
 ## What you need
 
@@ -47,9 +47,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | benches/ | ngspice testbench templates |
 | layout/ | Magic Tcl for the device cells and klayout.db scripts for the block layouts |
 | signoff/ | vco.toml, the locked specification vco.limits.toml and the pending list |
-| doc/ | the OTA design notes, the sizing tool's guide and the design review table |
+| doc/ | the OTA and gyrator design notes, the sizing tool's guide and the design review table |
 | tests/ | pytest tests, own test inputs in tests/cases |
 
-## OTA
+## Blocks
 
-The OTA is described in doc/ota.rst, with its ports, operating point and how its sizes were chosen. Its testbenches are `ota_dc` (Gm linearity against IY and the input range) and `ota_ac` (Gm, phase, output resistance and capacitances at three IY values).
+The gyrator is described in doc/gyrator.rst, with its testbench gyrator_ac (inductance and Q at the IY that tunes 10, 20 and 30 MHz). The OTA is described in doc/ota.rst, with its ports, operating point and how its sizes were chosen. Its testbenches are `ota_dc` (Gm linearity against IY and the input range) and `ota_ac` (Gm, phase, output resistance and capacitances at three IY values).
