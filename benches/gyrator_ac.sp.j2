@@ -6,7 +6,7 @@ vcm vcm 0 dc {{ vcm }}
 
 * IX from VREF across a copy of RE, four OTAs in each gyrator and one alone
 vref vref 0 dc {{ vref_v }}
-xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1 m=1
+xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1
 vrx rxs 0 dc 0
 fixf vdd ixf vrx 4
 fixr vdd ixr vrx 4
@@ -36,10 +36,10 @@ xota oin vcm oout ixo iyo vdd vss ota
 * MIM units of C, and one tank capacitor
 vcu cu 0 dc {{ vcm }} ac 1
 {% for unit in range(c_units) %}
-xcu{{ unit + 1 }} cu 0 {{ mim_model }} W={{ c_unit_side_um }} L={{ c_unit_side_um }} m=1
+xcu{{ unit + 1 }} cu 0 {{ mim_model }} W={{ c_unit_side_um }} L={{ c_unit_side_um }}
 {% endfor %}
 vct ct 0 dc {{ vcm }} ac 1
-xct ct 0 {{ mim_model }} W={{ tank_side_um }} L={{ tank_side_um }} m=1
+xct ct 0 {{ mim_model }} W={{ tank_side_um }} L={{ tank_side_um }}
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ vss vss 0 0
 
 * IX from VREF across a copy of RE, as in the bias block
 vref vref 0 dc {{ vref_v }}
-xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1 m=1
+xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1
 vrx rxs 0 dc 0
 fix vdd ix vrx 1
 iiy vdd iy dc {{ iy_nominal_ua }}u

@@ -14,7 +14,7 @@ DECK = """* OTA characterisation
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref vref 0 dc {vref}
-xrx vref rxs vss {re_model} L={re_length} mult=1 m=1
+xrx vref rxs vss {re_model} L={re_length} mult=1
 vrx rxs 0 dc 0
 fix vdd ix vrx 1
 iiy vdd iy dc {iy}u

@@ -422,7 +422,7 @@ def deck_body(data):
 
 def test_bench_on_ideal_otas(tmp_path, values, report):
     units = "\n".join(
-        f"xc{k} x vss {values['mim_model']} W={values['c_unit_side_um']} L={values['c_unit_side_um']} m=1"
+        f"xc{k} x vss {values['mim_model']} W={values['c_unit_side_um']} L={values['c_unit_side_um']}"
         for k in range(1, values["c_units"] + 1)
     )
     netlist = tmp_path / "ideal.spice"
@@ -487,13 +487,13 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vcm vcm 0 dc {values['vcm']}
 vref vref 0 dc {values['vref_v']}
-xrx vref rxs vss {values['re_model']} L={values['re_length']} mult=1 m=1
+xrx vref rxs vss {values['re_model']} L={values['re_length']} mult=1
 vrx rxs 0 dc 0
 fix vdd ix vrx 4
 iiy vdd iy dc {4 * iy_ua:.6g}u
 xg a b vcm ix iy vdd vss gyrator
-xc2 a 0 {values['mim_model']} W={side} L={side} m=1
-xc1 b 0 {values['mim_model']} W={side} L={side} m=1
+xc2 a 0 {values['mim_model']} W={side} L={side}
+xc1 b 0 {values['mim_model']} W={side} L={side}
 cload b 0 {values['load_ff']}f
 {analysis}
 """

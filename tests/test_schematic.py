@@ -80,11 +80,8 @@ def expected_instances(sizing):
     return expected
 
 
-def check_against(netlist, sizing):
-    cell, ports, instances = read_netlist(netlist)
-    assert cell == "ota"
-    assert ports == OTA_PORTS
-    expected = expected_instances(sizing)
+def compare_instances(instances, expected):
+    """Every expected instance with its model, nets and sizes, and no other."""
     assert sorted(instances) == sorted(expected)
     for name, (model, nets, parameters) in expected.items():
         found = instances[name]
@@ -93,6 +90,13 @@ def check_against(netlist, sizing):
         assert found["nets"] == nets, name
         for key, value in parameters.items():
             assert found["parameters"].get(key) == pytest.approx(value, rel=1e-9), f"{name} {key}"
+
+
+def check_against(netlist, sizing):
+    cell, ports, instances = read_netlist(netlist)
+    assert cell == "ota"
+    assert ports == OTA_PORTS
+    compare_instances(instances, expected_instances(sizing))
     return instances
 
 
@@ -235,12 +239,7 @@ def check_gyrator(netlist, sizing):
     # Check the OTA that the gyrator's netlist carries
     ports, instances = subcircuits["ota"]
     assert ports == OTA_PORTS
-    assert sorted(instances) == sorted(expected_instances(sizing))
-    for name, (model, nets, parameters) in expected_instances(sizing).items():
-        found = instances[name]
-        assert (found["model"], found["nets"]) == (model, nets), name
-        for key, value in parameters.items():
-            assert found["parameters"].get(key) == pytest.approx(value, rel=1e-9), f"ota {name} {key}"
+    compare_instances(instances, expected_instances(sizing))
     return subcircuits["gyrator"][1]
 
 
