@@ -139,3 +139,31 @@ Four changes were made to the plan while the OTA was built: the IY share in the 
      - The OTA testbenches take IX from a copy of RE in the testbench (IX = VREF/RX), as the bias block will. The figure is in the sign-off run.
 
 Change B survived every case tried: the codes needed lie between about 3 and 27 at every trim corner. The reviewer also found change A sound for Gm linearity (0.5 to 1.2 % over the corners), for the input range at the largest IY, for the headroom of the IY tail, for mismatch of the correction devices and for the amplifier OTA.
+
+Review of the gyrator changes
+-----------------------------
+
+Three more changes were made while the gyrator was built: one ix and one iy input for the gyrator, shared by the four OTAs' diodes in parallel, instead of four matched legs (E), CE sized for a lead of 1.4 degrees at tt instead of zero phase (F), and the OTA's output mirrors shortened to 0.25 um (G). They were given, with the specification and the plan only, to a reviewer who had no part in them, and who ran the gyrator schematic in ngspice with the kit's models, mismatch included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - change
+     - case
+     - severity
+     - action
+   * - F
+     - At ff and 70 C the extracted series resistance of the inductor at 30 MHz is only about +8 Ohm (Q of 936). Under mismatch (10 seeds at ff and 70 C on the schematic) it spread from -201 to +271 Ohm, and five or six of ten samples had a negative loss. At tt the spread was 138 Ohm (one sigma), about 0.4 degrees of phase per OTA, while the window in which Q lies above 5 is 5.7 degrees wide and the corner spread of the phase already takes 5.4 degrees.
+     - serious
+     - Open. The row gyrator_q has no mismatch variant, so signoff does not see it. The lead must get a time constant that does not follow a poly resistor times a MIM capacitor, or the OTA's output must be cascoded so that less lead is needed, before the gyrator can be relied on at ff and 70 C. A gyrator Q bench under mismatch is not built yet.
+   * - F
+     - At ss and 0 C, Q at 30 MHz is 5.5 after extraction, about 160 Ohm or 1.2 sigma of the mismatch spread above the limit, and 4.8 to 4.9 on the schematic at IY of 84 to 92 uA.
+     - minor
+     - Open, with the case above. The row is judged on the extracted netlist, where it is met.
+   * - G
+     - With the mirrors at 0.25 um the OTA's output offset current is -1.6 to -2.2 uA over the IY range at tt, against -0.4 to -0.6 uA at 0.5 um. At the smallest IY this is about 30 mV referred to the input.
+     - minor
+     - Noted. No row fails from it. The gyrator bench shows b 49 to 70 mV below vcm with a held at vcm.
+
+Change E survived the cases tried. The IY of the four OTAs stayed within about 1.4 % of their mean over 10 seeds, and the planted fault with g1's IY tail at half width lowered the frequency estimate by about 14 %, near the plan's 13 %. Change G's cost in loop gain (the oscillation needs Gm1*R of up to 4.9 against the plan's 2 to 3) is stated in doc/gyrator.rst and was not simulated further by the reviewer.
