@@ -28,6 +28,10 @@ vra rag ra dc 0
 cra rag 0 1
 xrev ra rb vcm ixr iyr vdd vss gyrator
 
+* Start the DC solution of the free ports and of x at vcm
+* The gyrator's DC loop also has a state with an OTA output at a rail, which the solver can otherwise land in.
+.nodeset v(fb)={{ vcm }} v(ra)={{ vcm }} v(xfwd.x)={{ vcm }} v(xrev.x)={{ vcm }}
+
 * One OTA alone for Gm
 voin oin 0 dc {{ vcm }} ac 1
 vout oout 0 dc {{ vcm }}

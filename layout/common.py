@@ -527,13 +527,11 @@ class Row:
 class Plan:
     """Tracks in every row and a metal 3 column for each net that leaves a row"""
 
-    def __init__(self, rows, width, ports, rails=("vss", "vdd"), preferred=None, keepouts=(), extra=None, apart=None):
+    def __init__(self, rows, width, ports, rails=("vss", "vdd"), extra=None, apart=None):
         self.rows = rows
         self.width = width
         self.ports = list(ports)
         self.rails = set(rails)
-        self.preferred = preferred or {}
-        self.keepouts = list(keepouts)
         self.extra = extra or {}
         self.apart = apart or {}
         self.columns = {}
@@ -595,12 +593,9 @@ class Plan:
                 raise ValueError(f"net {net} leaves no row")
 
     def choose_columns(self, low, high):
-        """A column x for every net that needs one, apart from the others and the keepouts."""
+        """A column x for every net that needs one, apart from the others."""
         wanted = {}
         for net, rows in self.verticals.items():
-            if net in self.preferred:
-                wanted[net] = self.preferred[net]
-                continue
             xs = sorted(t.box.cx for i in rows for part in ("down", "tied", "up")
                         for t in self.rowdata[i].get(net, {}).get(part, []))
             wanted[net] = xs[len(xs) // 2]
@@ -616,9 +611,6 @@ class Plan:
                     orows = self.verticals[other]
                     distance = max(COLUMN_PITCH, self.apart.get(frozenset((net, other)), 0))
                     if min(orows) <= span[1] and span[0] <= max(orows) and abs(ox - x) < distance:
-                        return False
-                for row, x1, x2, allowed in self.keepouts:
-                    if span[0] <= row <= span[1] and x1 <= x <= x2 and net not in allowed:
                         return False
                 return True
 
@@ -673,7 +665,8 @@ class Plan:
             nets = self._components(index)
             for track in row.tracks:
                 canvas.box("met2", track.x1, track.y - half_track, track.x2, track.y + half_track)
-                if track.net in self.rails:
+                # Tie only the full-width rail tracks to the spines, since a rail net can also have a short gate track
+                if track.net in self.rails and track.band == "bottom":
                     for x in (self.edge, self.width - self.edge):
                         canvas.via("via1", x, track.y, long_x=False, above=False)
             for net, parts in nets.items():

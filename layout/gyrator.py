@@ -28,10 +28,8 @@ BUS_PITCH = 700
 # Run x lowest, so that its drop to C crosses no other bus, and further below vcm to keep their coupling low
 X_SPACE = 1500
 
-# Clearances of new metal 3 and metal 4 from the OTA's own metals and its MIM capacitor
+# Clearance of new metal 3 from the OTA's own
 METAL3_SPACE = 300
-METAL4_SPACE = 400
-PLATE_SPACE = 1340
 
 # Capacitor array: gap between unit plates, x bus above the units, and the drop from the OTA row
 UNIT_GAP = 1200
@@ -68,8 +66,10 @@ class Ota:
             raise ValueError(f"{path} has no cell ota")
         self.bbox = Box.of(self.cell.bbox())
         self.met3 = region(self.cell, "met3", layout)
-        self.met4 = region(self.cell, "met4", layout)
-        self.capm = region(self.cell, "capm", layout)
+
+        # Stop on any OTA metal 4, because the buses cross the OTA row on metal 4 unchecked
+        if not region(self.cell, "met4", layout).is_empty():
+            raise ValueError(f"{path}: the OTA holds metal 4, which the gyrator's buses would cross")
         self.columns = {}
         for shape in self.cell.shapes(layout.layer(*LABELS["met3"])).each():
             if not shape.is_text():
@@ -88,26 +88,19 @@ class Ota:
         stretched = Box(column.x1, min(column.y1, y - half), column.x2, max(column.y2, y + half))
         others = self.met3.not_interacting(db.Region(column.db()))
         near = others & db.Region(stretched.grown(METAL3_SPACE).db())
-        near += self.capm & db.Region(stretched.grown(PLATE_SPACE).db())
         if not near.is_empty():
-            raise ValueError(f"ota port {port} cannot reach a bus at y = {y} nm: metal 3 or MIM in the way")
+            raise ValueError(f"ota port {port} cannot reach a bus at y = {y} nm: metal 3 in the way")
         return stretched
 
 
 def dummy_cell(canvas, ota):
-    """The OTA's transistor rows and resistors with every terminal on the rail of its well.
-
-    The MIM capacitor is left out, since it has no front-end layers and would be a floating net.
-    """
+    """The OTA's transistor rows and resistors with every terminal on the rail of its well"""
     layout = canvas.layout
     cell = layout.create_cell("ota_dummy")
     plates = []
     for instance in ota.cell.each_inst():
-        child = instance.cell
-        if not region(child, "capm", layout).is_empty():
-            continue
         cell.insert(instance.cell_inst)
-        metal = region(child, "met1", layout).transformed(instance.trans)
+        metal = region(instance.cell, "met1", layout).transformed(instance.trans)
         plates.append(Box.of(metal.bbox()))
 
     # Copy the front end, taps and rails
@@ -263,14 +256,6 @@ def build(path):
     centre = width // 2
     drop = Box(centre - DROP_WIDTH // 2, array.bus.y1, centre + DROP_WIDTH // 2, buses["x"].y2)
     canvas.rect("met4", drop)
-
-    # Check the new metal 4 against the OTAs' own
-    own = db.Region()
-    for name in ORDER:
-        own += ota.met4.moved(db.Vector(slots[name], row_y))
-    for net, bus in list(buses.items()) + [("x drop", drop)]:
-        if not (own & db.Region(bus.grown(METAL4_SPACE).db())).is_empty():
-            raise ValueError(f"metal 4 of {net} comes too close to an OTA's capacitor")
 
     array.draw(canvas, strap, row_y - 100)
 

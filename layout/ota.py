@@ -4,25 +4,16 @@ import itertools
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 
 import common  # noqa: E402
-from common import (  # noqa: E402
-    COLUMN_WIDTH, EDGE, NWELL_GAP, RAIL, Canvas, Finger, Group, Passive, Plan, Row, snap, tap_region,
-)
+from common import EDGE, NWELL_GAP, RAIL, Canvas, Finger, Group, Passive, Plan, Row, snap, tap_region  # noqa: E402
 from robgyra.layout_params import passive_name, unit_name  # noqa: E402
 from robgyra.sizing import OTA_MOS, OTA_PASSIVE, OTA_PORTS, SizingError, load, mos_size  # noqa: E402
 
 DEVICES = ROOT / "build" / "devices"
 CELL = "ota"
-
-# Clearances of other metal 3 from the MIM capacitor: its bottom plate rule and the wide metal spacing
-PLATE_SPACE = 1340
-WIDE_SPACE = 400
-MIM_GAP = 600
 
 # Distance between the columns of the gain-cell nodes, to keep their coupling low
 PAIR_APART = 2800
@@ -96,39 +87,6 @@ def mirrored(instances, pairs):
     return fingers, step == 1
 
 
-class MimOverResistor:
-    """The degeneration resistor with its capacitor above it, sharing one place in the row"""
-
-    def __init__(self, resistor, capacitor, shift):
-        self.name = "re_ce"
-        self.resistor = resistor
-        self.capacitor = capacitor
-        self.shift = shift
-        self.width = max(resistor.width, shift + capacitor.bbox.width)
-        self.x = self.y = 0
-
-    def place(self, x, y):
-        self.x, self.y = x, y
-        self.resistor.place(x, y)
-
-    def offset(self):
-        box = self.capacitor.bbox
-        return self.x + self.shift - box.x1, self.y + self.resistor.height + MIM_GAP - box.y1
-
-    def moved(self, box):
-        return box.moved(*self.offset())
-
-    def terminals(self):
-        return self.resistor.terminals()
-
-    def top(self):
-        return self.y + self.resistor.height + MIM_GAP + self.capacitor.bbox.height
-
-    def draw(self, canvas):
-        self.resistor.draw(canvas)
-        canvas.place(self.capacitor, db.Trans(db.Vector(*self.offset())))
-
-
 def floorplan(fixed, floating):
     """Rows for the small groups that fit anywhere: the narrowest cell, then the fewest moves from home."""
     best = None
@@ -186,20 +144,19 @@ def build(path):
     diodes = Group("diode", units["diode"], [dummy("vss")] + interleaved(instances, "XMd1", "XMd2") + [dummy("vss")])
     gain = Group("gain", units["gain"], [dummy("vss")] + interleaved(instances, "XMq1", "XMq2") + [dummy("vss")])
     ytail = Group("ytail", units["ytail"], interleaved(instances, "XMy", "XMyr"))
-    groups = [input_pair, tails, correction, mirror_n, fold, mirror_p, diodes, gain, ytail]
+    ce_left = Group("ce1", units["ce"], [instances.finger("XCe1")])
+    ce_right = Group("ce2", units["ce"], [instances.finger("XCe2")])
+    groups = [input_pair, tails, correction, mirror_n, fold, mirror_p, diodes, gain, ytail, ce_left, ce_right]
 
     # Passives
     re_unit, re_first, re_second = passives["XRe"]
     rd_unit, rd_first, rd_second = passives["XRd"]
-    ce_unit, ce_top, ce_bottom = passives["XCe"]
     degeneration = Passive("re", re_unit, (re_first, re_second), rotate=True)
     load_resistor = Passive("rd", rd_unit, (rd_second, rd_first), directions=("down", "up"))
-    shift = degeneration.terminals()[0].box.cx + COLUMN_WIDTH // 2 + PLATE_SPACE + 100
-    stack = MimOverResistor(degeneration, ce_unit, max(shift - (ce_unit.capm.x1 - ce_unit.bbox.x1), 0))
 
-    # Rows from the bottom up; the small groups go where the cell stays narrowest
+    # Rows from the bottom up, CE on either side of RE; the small groups go where the cell stays narrowest
     fixed = [
-        ("ytail", [stack, "rd", ytail, "mirror_n", "correction"]),
+        ("ytail", [ce_left, degeneration, ce_right, "rd", ytail, "mirror_n", "correction"]),
         ("input", [input_pair, "correction", tails, "mirror_n", "rd"]),
         ("gain", ["rd", diodes, gain, "mirror_n", "correction"]),
     ]
@@ -215,15 +172,10 @@ def build(path):
         print(f"ota: row {row.name}: {', '.join(item.name for item in row.items)}")
     width = snap(max(row.width for row in rows) + 2 * EDGE)
 
-    # Columns and tracks; only the capacitor's own nets reach over it
+    # Columns and tracks
+    # Give vdd a column, because the CE gates are the only vdd terminals in an nfet row and must reach the pmos rail track.
     print("ota: planning tracks and columns")
-    plate = stack.moved(ce_unit.plate)
-    keep = plate.grown(WIDE_SPACE + COLUMN_WIDTH // 2).union(
-        stack.moved(ce_unit.capm).grown(PLATE_SPACE + COLUMN_WIDTH // 2))
-    preferred = {ce_top: degeneration.terminals()[0].box.cx, ce_bottom: degeneration.terminals()[1].box.cx}
-    stack_row = next(index for index, row in enumerate(rows) if stack in row.items)
-    plan = Plan(rows, width, OTA_PORTS, preferred=preferred, keepouts=[(stack_row, keep.x1, keep.x2, {ce_bottom})],
-                extra={ce_top: []}, apart={frozenset(("d1", "d2")): PAIR_APART})
+    plan = Plan(rows, width, OTA_PORTS, extra={"vdd": []}, apart={frozenset(("d1", "d2")): PAIR_APART})
     plan.decide()
     plan.choose_columns(EDGE - 400, width - EDGE + 400)
     plan.assign_tracks()
@@ -242,17 +194,10 @@ def build(path):
     height = centre + RAIL // 2
 
     print("ota: drawing")
-    top_plate = stack.moved(ce_unit.top_plate)
-    plan.extra[ce_top] = [top_plate.cy]
     for row in rows:
         for item in row.items:
             item.draw(canvas)
     plan.draw(canvas)
-
-    # Capacitor top plate to its column on metal 4
-    x = plan.columns[ce_top]
-    canvas.via("via3", x, top_plate.cy, long_x=False)
-    canvas.box("met4", x - 165, top_plate.cy - 250, top_plate.x1 + 500, top_plate.cy + 250)
 
     # Taps, rails and the n-well
     tap_region(canvas, width, "p", ring_centres[:len(rows)], rail_low=True, edge_low=True)

@@ -10,6 +10,8 @@ from robgyra import spice
 AC_SWEEP = "ac lin 30 1meg 30meg"
 PHASE_POINTS = {10e6: 9, 20e6: 19, 30e6: 29}
 
+# Drive inp alone with inn at vcm, as the gyrator drives each OTA. A differential drive would miss
+# the common-mode current of the CE capacitors, which sit from the sources to vdd.
 DECK = """* OTA characterisation
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -18,8 +20,8 @@ xrx vref rxs vss {re_model} L={re_length} mult=1
 vrx rxs 0 dc 0
 fix vdd ix vrx 1
 iiy vdd iy dc {iy}u
-vinp inp 0 dc {vcm} ac 0.5
-vinn inn 0 dc {vcm} ac 0.5 180
+vinp inp 0 dc {vcm} ac 1
+vinn inn 0 dc {vcm} ac 0
 vout out 0 dc {vcm} ac 0
 xdut inp inn out ix iy vdd vss ota
 .control
@@ -32,8 +34,6 @@ let y = i(vout)
 let gm = mag(y)
 let lag = -180/pi*cph(y)
 print gm[0] lag[9] lag[19] lag[29]
-alter @vinp[acmag] = 1
-alter @vinn[acmag] = 0
 {sweep}
 let yin = -i(vinp)
 let ci = imag(yin)/(2*pi*real(frequency))

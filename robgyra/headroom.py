@@ -56,7 +56,8 @@ def required(vdsat, overdrive, temperature):
 
 def operating_point(netlist, corner, ix_ua, iy_ua, vinp, vinn, vout, folder):
     """Drain-source voltage against what saturation needs, for every MOS device of the OTA."""
-    devices = [i for i in spice.instances(netlist, "ota") if "fet" in i.model]
+    # Leave out MOS capacitors, whose drain and source are one net
+    devices = [i for i in spice.instances(netlist, "ota") if "fet" in i.model and i.nets[0] != i.nets[2]]
     if not devices:
         raise spice.SpiceError(f"{netlist} holds no MOS instance in the ota subcircuit")
     vectors = {(m.name, p): spice.mos_vector("xdut", m, p) for m in devices for p in PARAMETERS}

@@ -38,18 +38,12 @@ def units(data):
         model, width, length, fingers = mos_size(data, group)
         params = {"w": round(width / fingers, 4), "l": length} | MOS_LAYOUT
         cells.append((unit_name(group), model, params))
-    ota = data["ota"]
+    resistors = data["ota"].get("resistor", {})
     for _, kind, _, _ in OTA_PASSIVE:
-        for table in ("resistor", "capacitor"):
-            if kind in ota.get(table, {}):
-                passive = ota[table][kind]
-                params = {"w": passive["w"], "l": passive["l"]}
-                if table == "resistor":
-                    params["guard"] = 0
-                cells.append((passive_name(kind), passive["model"], params))
-                break
-        else:
-            raise SizingError(f"sizing file lacks the OTA passive {kind}")
+        if kind not in resistors:
+            raise SizingError(f"sizing file lacks the OTA resistor {kind}")
+        resistor = resistors[kind]
+        cells.append((passive_name(kind), resistor["model"], {"w": resistor["w"], "l": resistor["l"], "guard": 0}))
     model, side, _ = gyrator_unit(data)
     cells.append((GYRATOR_UNIT, model, {"w": side, "l": side}))
     return cells

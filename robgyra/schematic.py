@@ -69,19 +69,10 @@ def ota_sizes(data):
         model, width, length, fingers = mos_size(data, group, units)
         sizes[name] = {"model": model, "W": width, "L": length, "nf": fingers}
 
-    passives = entry(data, "ota")
     for name, kind, _first, _second in OTA_PASSIVE:
-        tables = [table for table in ("resistor", "capacitor") if isinstance(passives.get(table), dict) and kind in passives[table]]
-        if len(tables) != 1:
-            raise SizingError(f"sizing file needs {kind} in exactly one of ota.resistor and ota.capacitor")
-        table = tables[0]
-        model = entry(data, "ota", table, kind, "model")
-        length = number(entry(data, "ota", table, kind, "l"), f"ota.{table}.{kind}.l")
-        if table == "capacitor":
-            width = number(entry(data, "ota", table, kind, "w"), f"ota.{table}.{kind}.w")
-            sizes[name] = {"model": model, "W": width, "L": length}
-        else:
-            sizes[name] = {"model": model, "L": length}
+        model = entry(data, "ota", "resistor", kind, "model")
+        length = number(entry(data, "ota", "resistor", kind, "l"), f"ota.resistor.{kind}.l")
+        sizes[name] = {"model": model, "L": length}
     return sizes
 
 
@@ -92,7 +83,7 @@ def ota_instances(data):
 
     # Add the body terminal of the resistors, which the schematic ties to vss
     for name, _kind, first, second in OTA_PASSIVE:
-        nets[name] = [first, second] if "W" in sizes[name] else [first, second, "vss"]
+        nets[name] = [first, second, "vss"]
     return {name: expected(found["model"], nets[name], found) for name, found in sizes.items()}
 
 

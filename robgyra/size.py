@@ -129,7 +129,7 @@ def size_devices(data, iy_max, iy_mid, re_ohms, tables):
 
 # Sizing file
 
-def sizing_data(data, devices, re_length, rd_length, ce_side, iy_list, iy_nominal, vref):
+def sizing_data(data, devices, re_length, rd_length, ce_width, iy_list, iy_nominal, vref):
     ota = data["ota"]
     return {
         "ota": {
@@ -142,8 +142,7 @@ def sizing_data(data, devices, re_length, rd_length, ce_side, iy_list, iy_nomina
                 "re": {"model": passives.RESISTOR, "w": 0.69, "l": re_length},
                 "rd": {"model": passives.RESISTOR, "w": 0.69, "l": rd_length},
             },
-            "capacitor": {"ce": {"model": passives.MIM, "w": ce_side, "l": ce_side}},
-            "device": devices,
+            "device": dict(devices, ce=ce_device(data, ce_width)),
         }
     }
 
@@ -206,14 +205,18 @@ def iy_for_gm(table, gm_us):
     return float(np.interp(gm_us, gm, iy))
 
 
+def ce_device(data, width):
+    """One of the two nfet capacitors of CE, gate on vdd, source and drain on an input source."""
+    return {"model": NFET, "w": round(width * 100) / 100, "l": data["ota"]["ce_length_um"], "fingers": 1}
+
+
 def ce_for_lag(data, base, netlist_for, bias, iy, folder, workers):
-    """MIM side of CE that gives the OTA its target phase at the top frequency at tt."""
-    sides = [5.0, 7.5, 10.0]
+    """Width of the CE capacitors that gives the OTA its target phase at the top frequency at tt."""
+    sides = [4.0, 8.0, 12.0]
     lags = []
     frequency = data["target"]["f_max_mhz"] * 1e6
     for side in sides:
-        base["ota"]["capacitor"]["ce"]["w"] = side
-        base["ota"]["capacitor"]["ce"]["l"] = side
+        base["ota"]["device"]["ce"] = ce_device(data, side)
         netlist = netlist_for(base, folder / f"ce_{side}")
         table = characterize.sweep(netlist, "tt", [iy], bias, folder / f"ce_{side}" / "ac", workers)
         lags.append(characterize.lag_at(table, 0, frequency))
@@ -259,12 +262,12 @@ def size(target_path=target.TARGET, out=sizing.SIZING, workers=2, report_path=No
     slope = nfet.slope_factor(ota["input_length_um"], vds=0.5, vsb=0.3)
     estimate = lambda gm: gm * ix * (slope * re_ohms + 2 / gm_in) / 2
     iy_low, iy_high = estimate(gm_low), estimate(gm_high)
-    ce_side = 7.5
+    ce_width = 8.0
     candidate = None
     for step in range(2):
         iy_mid = math.sqrt(iy_low * iy_high)
         devices = size_devices(data, iy_high, iy_mid, re_ohms, tables)
-        candidate = sizing_data(data, devices, re_length, rd_length, ce_side, [iy_low * 1e6, iy_high * 1e6], iy_mid * 1e6, vref)
+        candidate = sizing_data(data, devices, re_length, rd_length, ce_width, [iy_low * 1e6, iy_high * 1e6], iy_mid * 1e6, vref)
         netlist = write_candidate(candidate, work / f"step{step}")
         grid = list(np.geomspace(iy_low * 0.7e6, iy_high * 1.3e6, CHARACTERIZE_POINTS))
         table = characterize.sweep(netlist, "tt", grid, bias, work / f"step{step}" / "ac", workers)
@@ -274,12 +277,12 @@ def size(target_path=target.TARGET, out=sizing.SIZING, workers=2, report_path=No
 
     # CE against the phase at the top of the range
     netlist_for = write_candidate
-    ce_side = ce_for_lag(data, candidate, netlist_for, bias, iy_high * 1e6, work / "ce", workers)
+    ce_width = ce_for_lag(data, candidate, netlist_for, bias, iy_high * 1e6, work / "ce", workers)
     iy_nominal = iy_for_gm(table, gm_centre * 1e6)
     iy_list = list(np.linspace(iy_low * 1e6, iy_high * 1e6, IY_POINTS))
-    result = sizing_data(data, devices, re_length, rd_length, ce_side, iy_list, iy_nominal, vref)
+    result = sizing_data(data, devices, re_length, rd_length, ce_width, iy_list, iy_nominal, vref)
     netlist = write_candidate(result, FINAL_NETLIST.parent)
-    progress(f"CE side {ce_side} um, IY list {[round(float(v), 1) for v in iy_list]} uA, nominal {iy_nominal:.1f} uA")
+    progress(f"CE width {ce_width} um, IY list {[round(float(v), 1) for v in iy_list]} uA, nominal {iy_nominal:.1f} uA")
 
     # Characterise every corner for the prediction
     grid = list(np.geomspace(iy_low * 0.7e6, iy_high * 1.3e6, CHARACTERIZE_POINTS))

@@ -31,13 +31,14 @@ OTA_MOS = [
     ("XMo2m", "mirror_p", "out", "o2", "vdd", "vdd", 1),
     ("XMn", "mirror_n", "nm", "nm", "vss", "vss", 1),
     ("XMnm", "mirror_n", "out", "nm", "vss", "vss", 1),
+    ("XCe1", "ce", "s1", "vdd", "s1", "vss", 1),
+    ("XCe2", "ce", "s2", "vdd", "s2", "vss", 1),
 ]
 
 # OTA passives: name, kind, first terminal, second terminal
 OTA_PASSIVE = [
     ("XRe", "re", "s1", "s2"),
     ("XRd", "rd", "cs", "vss"),
-    ("XCe", "ce", "s1", "s2"),
 ]
 
 OTA_PORTS = ["inp", "inn", "out", "ix", "iy", "vdd", "vss"]

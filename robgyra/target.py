@@ -17,7 +17,7 @@ SECTIONS = {
     "ota": [
         "ix_ua", "input_range_v", "vcm", "rd_drop_v", "input_gm_re", "input_length_um", "gain_length_um",
         "gain_inversion_max", "tail_length_um", "tail_gm_id", "mirror_length_um", "mirror_gm_id",
-        "fold_length_um", "fold_gm_id", "correction_ratio", "ce_lag_deg",
+        "fold_length_um", "fold_gm_id", "correction_ratio", "ce_lag_deg", "ce_length_um",
     ],
     "amplifier": ["r_kohm", "gm1_r"],
 }

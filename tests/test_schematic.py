@@ -71,12 +71,8 @@ def expected_instances(sizing):
         expected[name] = (device["model"], [drain, gate, source, bulk],
                           {"W": device["w"] * fingers, "L": device["l"], "nf": fingers, "m": 1})
     for name, kind, first, second in OTA_PASSIVE:
-        if kind in ota.get("resistor", {}):
-            entry = ota["resistor"][kind]
-            expected[name] = (entry["model"], [first, second, "vss"], {"L": entry["l"], "m": 1})
-        else:
-            entry = ota["capacitor"][kind]
-            expected[name] = (entry["model"], [first, second], {"W": entry["w"], "L": entry["l"], "m": 1})
+        entry = ota["resistor"][kind]
+        expected[name] = (entry["model"], [first, second, "vss"], {"L": entry["l"], "m": 1})
     return expected
 
 
@@ -135,6 +131,21 @@ def test_bad_sizing_file_fails(tmp_path, case, message):
     run, out = build(tmp_path, CASES / case)
     assert run.returncode != 0
     assert message in run.stderr
+    assert not out.exists()
+
+
+def test_sizing_file_without_ce_devices_fails(tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    text = SIZING.read_text()
+    start = text.index("[ota.device.ce]")
+    end = text.index("\n[", start + 1)
+    sizing.write_text(text[:start] + text[end + 1:])
+    with open(sizing, "rb") as handle:
+        assert "ce" not in tomllib.load(handle)["ota"]["device"]
+
+    run, out = build(tmp_path, sizing)
+    assert run.returncode != 0
+    assert "lacks ota.device.ce" in run.stderr
     assert not out.exists()
 
 

@@ -11,6 +11,7 @@ T {Bias} 40 -820 0 0 0.5 0.5 {}
 T {Input pair, tails and fold} 660 -820 0 0 0.5 0.5 {}
 T {Gain cell} 2140 -820 0 0 0.5 0.5 {}
 T {Output mirrors} 3240 -820 0 0 0.5 0.5 {}
+T {Compensation} 1080 -20 0 0 0.4 0.4 {}
 N 80 -200 -70 -200 {}
 N 270 -200 420 -200 {}
 N 270 -600 420 -600 {}
@@ -51,9 +52,7 @@ N 1540 -270 1540 -230 {}
 N 1860 -230 1860 -290 {}
 N 1860 -290 1540 -290 {}
 N 1040 -330 1170 -330 {}
-N 1170 -330 1410 -330 {}
-N 1170 -270 1410 -270 {}
-N 1410 -270 1540 -270 {}
+N 1170 -270 1540 -270 {}
 N 2180 -400 2030 -400 {}
 N 2360 -400 2510 -400 {}
 N 2780 -400 2630 -400 {}
@@ -148,6 +147,14 @@ N 2180 -100 2570 -100 {}
 N 2570 -100 2750 -100 {}
 N 2750 -100 3460 -100 {}
 N 3460 -100 3880 -100 {}
+N 1180 30 1230 30 {}
+N 1180 60 1230 60 {}
+N 1180 90 1230 90 {}
+N 1140 60 1090 60 {}
+N 1400 30 1350 30 {}
+N 1400 60 1350 60 {}
+N 1400 90 1350 90 {}
+N 1440 60 1490 60 {}
 C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -560 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=out}
@@ -272,13 +279,30 @@ mult=1
 model=res_xhigh_po_0p69
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1410 -300 0 0 {name=Ce
-W=tcleval($ota(XCe,W))
-L=tcleval($ota(XCe,L))
-MF=1
-model=cap_mim_m3_1
+C {sky130_fd_pr/nfet_01v8.sym} 1160 60 0 0 {name=Ce1
+L=tcleval($ota(XCe1,L))
+W=tcleval($ota(XCe1,W))
+nf=tcleval($ota(XCe1,nf))
+mult=1
+model=nfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 1230 30 0 1 {name=l54 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1230 60 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1230 90 0 1 {name=l56 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1090 60 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 60 0 1 {name=Ce2
+L=tcleval($ota(XCe2,L))
+W=tcleval($ota(XCe2,W))
+nf=tcleval($ota(XCe2,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1350 30 0 0 {name=l58 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1350 60 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1350 90 0 0 {name=l60 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1490 60 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1150 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 -330 0 0 {name=l25 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1540 -270 0 1 {name=l26 sig_type=std_logic lab=s2}
