@@ -19,7 +19,7 @@ Findings of the first review
      - With C = C1*C2/(C1+C2), node x swings twice the output and drives g3 and g4 out of their input range.
      - serious
      - C = 4*C1*C2/(C1+C2), that is C = 2 pF with C1 = C2 = 1 pF, and R = 20 kOhm.
-     - tests/test_gyrator.py drives the gyrator's tank at its 20 MHz resonance at every corner and fails when the swing of x differs from that of b by more than 10 %. The ratio is 0.991 to 1.006 on the schematic. The sizing report gives the least margin of every OTA device above vdsat plus 50 mV with 0.15 V on one input at every corner (28 mV at least, XMc1 at ss_cold).
+     - tests/test_gyrator.py drives the gyrator's tank at its 20 MHz resonance at every corner and fails when the swing of x differs from that of b by more than 10 %. The ratio is 1.003 to 1.032 on the schematic. The sizing report gives the least margin of every OTA device above vdsat plus 50 mV with 0.15 V on one input at every corner (28 mV at least, XMc1 at ss_cold).
    * - R2
      - The plan's Gm formula was low by a factor of 2, so the oscillator would have run near 36 MHz.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
      - serious
      - CE across RE cancels the excess phase, with a lead resistor in series with C as the fallback, and a gain-cell length of at most 0.25 um.
-     - The gyrator_ac bench gives the inductor Q at the IY that tunes 10, 20 and 30 MHz at every corner, and the row gyrator_q holds it at 5 or more at 30 MHz after extraction (5.5 at ss_cold, the least). tests/test_gyrator.py shows that the tank without the amplifier decays at every corner at the 10 and 30 MHz IY. The margin is small at both edges, because the phase of the OTAs spreads over nearly the whole window in which Q lies above 5 (doc/gyrator.rst).
+     - The gyrator_ac bench gives the inductor Q at the IY that tunes 10, 20 and 30 MHz at every corner, and the row gyrator_q holds it at 5 or more at 30 MHz after extraction (5.9 at ss_cold, the least). tests/test_gyrator.py shows that the tank without the amplifier decays at every corner at the 10 and 30 MHz IY. The decay of the tank alone is slow (a tank Q of 8 to 85), and the loop model predicts 3 to 12 times that decay at tt, a listed miss of tests/test_gyrator.py.
    * - R5
      - The trim range is short at the ss corner with high capacitance.
      - serious
@@ -156,11 +156,11 @@ Three more changes were made while the gyrator was built: one ix and one iy inpu
    * - F
      - At ff and 70 C the extracted series resistance of the inductor at 30 MHz is only about +8 Ohm (Q of 936). Under mismatch (10 seeds at ff and 70 C on the schematic) it spread from -201 to +271 Ohm, and five or six of ten samples had a negative loss. At tt the spread was 138 Ohm (one sigma), about 0.4 degrees of phase per OTA, while the window in which Q lies above 5 is 5.7 degrees wide and the corner spread of the phase already takes 5.4 degrees.
      - serious
-     - Open. The row gyrator_q has no mismatch variant, so signoff does not see it. The lead must get a time constant that does not follow a poly resistor times a MIM capacitor, or the OTA's output must be cascoded so that less lead is needed, before the gyrator can be relied on at ff and 70 C. A gyrator Q bench under mismatch is not built yet.
+     - CE is now two nfet capacitors from the input sources to vdd, whose zero follows the gain cell's gate capacitance. The corner spread of the phase fell from 5.4 to 3.5 degrees, and the series resistance at ff and 70 C is now about 410 Ohm (Q of 18.7), about 3 sigma of the mismatch spread the reviewer found at tt. The gyrator Q under mismatch has not been simulated again and stays open, because the row gyrator_q has no mismatch variant. `signoff sim` with 10 samples at ff_hot could not measure it either: in 9 of 10 samples the bench's free port sat more than 100 mV from vcm and the post script refused the run.
    * - F
-     - At ss and 0 C, Q at 30 MHz is 5.5 after extraction, about 160 Ohm or 1.2 sigma of the mismatch spread above the limit, and 4.8 to 4.9 on the schematic at IY of 84 to 92 uA.
+     - At ss and 0 C, Q at 30 MHz was 5.5 after extraction, about 160 Ohm or 1.2 sigma of the mismatch spread above the limit, and 4.8 to 4.9 on the schematic at IY of 84 to 92 uA.
      - minor
-     - Open, with the case above. The row is judged on the extracted netlist, where it is met.
+     - With the nfet CE it is 5.9 after extraction, about 250 Ohm above the limit. Open, with the case above.
    * - G
      - With the mirrors at 0.25 um the OTA's output offset current is -1.6 to -2.2 uA over the IY range at tt, against -0.4 to -0.6 uA at 0.5 um. At the smallest IY this is about 30 mV referred to the input.
      - minor

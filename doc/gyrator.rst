@@ -35,7 +35,7 @@ C is made of c_units unit MIM cells (XC1 to XC8 of 11.05 um, 250 fF each, 2 pF i
 Layout
 ------
 
-The four OTAs lie in one row in one orientation, in the order XG4, XG1, XG3, XG2, so that a and b each join two neighbours with buses of equal shape. A dummy at each end of the row holds a copy of the OTA's devices with every terminal on the tap of its well, and LVS drops it. The eight MIM units lie in one row below, mirrored about the drop of x. The cell measures 183.7 um by 74.1 um. The extracted wiring adds about 4 fF to a and b each and about 40 fF (2 % of C) to x.
+The four OTAs lie in one row in one orientation, in the order XG4, XG1, XG3, XG2, so that a and b each join two neighbours with buses of equal shape. A dummy at each end of the row holds a copy of the OTA's devices with every terminal on the tap of its well, and LVS drops it. The eight MIM units lie in one row below, mirrored about the drop of x. The cell measures 221.8 um by 74.1 um. The extracted wiring adds about 4 fF to a and b each and about 40 fF (2 % of C) to x.
 
 Testbench gyrator_ac
 --------------------
@@ -50,20 +50,22 @@ These figures come from `signoff run signoff/vco.toml` on the extracted gyrator,
 =========  =========  =========  =========  ==================  ==============
 corner     Q, 10 MHz  Q, 20 MHz  Q, 30 MHz  IY for 30 MHz (uA)  L over C/Gm^2
 =========  =========  =========  =========  ==================  ==============
-tt         13.0       11.4       11.2       83.1                1.034
-ss_cold    8.6        6.3        5.5        89.5                0.963
-ss_hot     11.9       9.8        10.1       91.5                0.984
-ff_cold    14.6       15.3       16.4       74.9                1.079
-ff_hot     24.3       44.4       936        76.6                1.087
+tt         11.7       9.4        8.6        82.8                1.023
+ss_cold    9.1        6.8        5.9        90.1                0.974
+ss_hot     12.8       10.9       11.7       92.0                0.994
+ff_cold    11.6       9.7        8.6        74.3                1.059
+ff_hot     17.1       17.2       18.7       76.1                1.071
 =========  =========  =========  =========  ==================  ==============
 
-The row gyrator_q (at least 5) is met at every corner, but with little margin at both edges. At ss_cold the Q is 5.5. At ff_hot the series resistance is only about 8 Ohm, so a little more lag there would make it negative.
+The row gyrator_q (at least 5) is met at every corner. The least Q is 5.9 at ss_cold, and at ff_hot, the other edge, the series resistance is about 410 Ohm, about 1.5 degrees of phase away from a negative loss.
 
-On the schematic, tests/test_gyrator.py shows that the tank of the gyrator with C1, C2 and the load and no amplifier decays from a 50 mV kick at every corner, at the IY of 10 and of 30 MHz, and that the swing of x equals that of b within 1 % at the 20 MHz resonance.
+On the schematic, tests/test_gyrator.py shows that the tank of the gyrator with C1, C2 and the load and no amplifier (a held at vcm at DC by an ideal 1 H inductor) decays from a 50 mV kick at every corner, at the IY of 10 and of 30 MHz, and that the swing of x equals that of b within 3.2 % at the 20 MHz resonance. The decay is slow, 1.1e6 to 8.4e6 /s, which is a tank Q of 8 to 85 and much less loss than the inductor Q of the bench gives. The loop model predicts 3 to 12 times that decay at tt, so its test stands as a listed miss (see the review table).
 
 The margin of the Q
 -------------------
 
-Each degree of excess phase of the OTAs at 30 MHz gives the inductor a series resistance of about -2*phi*omega*L, or about -270 Ohm per degree at 30 MHz, while their output conductance gives about +2*go/Gm^2. Q lies above 5 only while the series resistance lies between 0 and omega*L/5, which is a window of 5.7 degrees of phase whatever go is. The phase of the OTAs at 30 MHz spreads by about 5.4 degrees over the corners after extraction (from -3.5 degrees at ss_cold to +1.9 degrees at ff_hot at the largest IY), because the lead from CE follows RE*CE, a poly resistor against a MIM capacitor that move together by about +30 % at ss and -26 % at ff, and because the diodes' gm falls as kT/q rises. CE is therefore sized for a lead of 1.4 degrees at tt, which puts the two edges of the spread at the two edges of the window.
+Each degree of excess phase of the OTAs at 30 MHz gives the inductor a series resistance of about -2*phi*omega*L, or about -270 Ohm per degree at 30 MHz, while their output conductance gives about +2*go/Gm^2. Q lies above 5 only while the series resistance lies between 0 and omega*L/5, which is a window of 5.7 degrees of phase whatever go is.
 
-The output mirrors of the OTA were shortened to 0.25 um to lower their lag. This doubled the OTAs' output conductance, which now costs loop gain. The sizing report shows that with the amplifier at Gm1*R = 2.5 the oscillation needs up to 4.9 (ss_cold at 32 MHz), and that it does not start at the ff corners, where the amplifier's Gm1*R falls with the load R. The amplifier, the limiter and the bias block must give Gm1*R that tracks R and exceeds the need with margin. A cascoded output stage in the OTA, which would cut go without adding lag, is the way to widen the margin of both Q and start-up.
+With CE as a MIM capacitor across RE, the phase of the OTAs at 30 MHz spread by about 5.4 degrees over the corners after extraction, because the lead followed a poly resistor times a MIM capacitor, which move together by about +30 % at ss and -26 % at ff. A reviewer showed that under mismatch about half the dies at ff and 70 C then had a negative loss. CE is now made of nfet capacitors from the input sources to vdd. RE times IX is fixed by VREF, so the zero follows CE over the gain cell's own gate capacitance, both gate oxide. The spread after extraction fell to 3.5 degrees (from -3.2 degrees at ss_cold to +0.2 degrees at ff_hot at the largest IY), and CE is sized for a lead of 1.5 degrees at tt. The rest of the spread comes from kT/q in the diodes' gm. The gyrator Q under mismatch has not been simulated again since this change.
+
+The output mirrors of the OTA were shortened to 0.25 um to lower their lag. This doubled the OTAs' output conductance, which now costs loop gain. The sizing report shows that with the amplifier at Gm1*R = 2.5 the oscillation needs up to 4.2 (ss_cold at 32 MHz), and that it does not start at the ff corners, where the amplifier's Gm1*R falls with the load R. The amplifier, the limiter and the bias block must give a Gm1*R that tracks R and exceeds the need with margin. A cascoded output stage in the OTA, which would cut go without adding lag, is the way to widen the margin of both Q and start-up.

@@ -30,8 +30,8 @@ Sizing procedure
 2. RE is 2*(input range)/IX, RD sets the diode pair's common source at rd_drop_v, and both lengths come from operating-point runs of the xhigh_po resistor. VREF is IX times RE at tt.
 3. Every device is sized from the tables at tt and 27 C: the input pair for gm_in*RE, the tails and mirrors at their gm/ID, and the gain-cell output pair at the inversion coefficient gain_inversion_max at the largest IY. The diodes have the output pair's current density at the geometric middle of the IY range, which keeps the two pairs' source heights close and the input range wide.
 4. The OTA schematic is netlisted from the candidate sizing, and AC runs give Gm against IY. The IY range is set again from the simulated Gm, and the devices are sized once more.
-5. CE is chosen by AC runs at three sizes so that the OTA phase at the top frequency is zero at tt.
-6. The OTA is characterised at every corner (Gm, excess phase at 10, 20 and 30 MHz, output conductance, input and output capacitance and supply current at nine IY values), and the MIM and resistor corners are simulated. These go into design/sizing.toml for the prediction.
+5. CE, two nfet capacitors from the input sources to vdd, is chosen by AC runs at three widths so that the OTA phase at the top frequency equals ce_lag_deg of the target at tt (a small lead, which centres the gyrator's Q over the corners).
+6. The OTA is characterised at every corner with inp driven and inn at vcm, as in the gyrator (Gm, excess phase at 10, 20 and 30 MHz, output conductance, input and output capacitance and supply current at nine IY values), and the MIM and resistor corners are simulated. These go into design/sizing.toml for the prediction.
 
 Prediction
 ----------
