@@ -36,7 +36,7 @@ def resistances(lengths, corner, folder):
     """Resistance of the xhigh_po resistor at each length, from an operating point."""
     sources, prints = [], []
     for k, length in enumerate(lengths):
-        sources.append(f"v{k} n{k} 0 0.1\nx{k} n{k} 0 0 {RESISTOR} L={length} mult=1 m=1")
+        sources.append(f"v{k} n{k} 0 0.1\nx{k} n{k} 0 0 {RESISTOR} L={length} mult=1")
         prints.append(f"let r{k} = -0.1/i(v{k})\nprint r{k}")
     result = spice.run(RESISTOR_DECK.format(sources="\n".join(sources), prints="\n".join(prints)), corner, folder)
     return [result.value(f"r{k}") for k in range(len(lengths))]
@@ -46,7 +46,7 @@ def capacitances(sides, corner, folder):
     """Capacitance of a square MIM of each side, from a 1 MHz AC run."""
     sources, prints = [], []
     for k, side in enumerate(sides):
-        sources.append(f"v{k} n{k} 0 dc 0 ac 1\nx{k} n{k} 0 {MIM} W={side} L={side} m=1")
+        sources.append(f"v{k} n{k} 0 dc 0 ac 1\nx{k} n{k} 0 {MIM} W={side} L={side}")
         prints.append(f"let c{k} = real(imag(-i(v{k}))/(2*pi*1e6))\nprint c{k}")
     result = spice.run(MIM_DECK.format(sources="\n".join(sources), prints="\n".join(prints)), corner, folder)
     return [result.value(f"c{k}") for k in range(len(sides))]
