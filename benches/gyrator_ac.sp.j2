@@ -4,38 +4,45 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 dc {{ vcm }}
 
-* IX from VREF across a copy of RE, four OTAs in each gyrator and one alone
+* IX from VREF across a copy of RE, a quarter of it into each OTA's reference
 vref vref 0 dc {{ vref_v }}
 xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1
 vrx rxs 0 dc 0
-fixf vdd ixf vrx 4
-fixr vdd ixr vrx 4
-fixo vdd ixo vrx 1
-iiyf vdd iyf dc {{ gyrator_points[0].gyrator_ua }}u
-iiyr vdd iyr dc {{ gyrator_points[0].gyrator_ua }}u
-iiyo vdd iyo dc {{ gyrator_points[0].iy_ua }}u
+fixg vdd ixg vrx 1
+fixo vdd ixo vrx 0.25
+iiyg vdd iyg dc {{ gyrator_points[0].gyrator_ua }}u
+iiyo vdd iyo dc {{ gyrator_points[0].iy_ua / 4 }}u
+{{ cascode_bias }}
 
-* Drive a, with b at AC ground through an ammeter
-* The capacitor leaves b without a DC path, so that g2 and g3 set b and x at DC.
-vfa fa 0 dc {{ vcm }} ac 1
-vfb fbg fb dc 0
-cfb fbg 0 1
-xfwd fa fb vcm ixf iyf vdd vss gyrator
+* One gyrator, driven at a and then at b, so that both columns of Y come from the same devices
+xg a b vcm ixg iyg vcp vcn vdd vss gyrator
 
-* Drive b, with a at AC ground through an ammeter
-vrb rb 0 dc {{ vcm }} ac 1
-vra rag ra dc 0
-cra rag 0 1
-xrev ra rb vcm ixr iyr vdd vss gyrator
+* Port a: drive and ammeter on the DC level that the servo sets
+vfa a aset dc 0 ac 1
 
-* Start the DC solution of the free ports and of x at vcm
+* Hold b at vcm at DC by moving the DC level of a, as the amplifier does in the oscillator.
+* The gyrator is a DC short with the OTAs' offsets in series, so a resistor on b cannot hold it.
+* The integrator's 1 F puts its pole far below the sweep. The level of a stays within 0.25 V
+* of vcm, the OTA's input range, because an unbounded servo drove a past the rails in a
+* mismatch sample and held a state in which the gyrator no longer worked.
+gservo 0 hold vcm b 1
+rservo hold vcm 10k
+cservo hold 0 1
+bservo aset 0 v = {{ vcm }} + 0.25*tanh((v(hold) - {{ vcm }})/0.25)
+
+* Port b: ammeter, then the drive on a 1 F capacitor, which leaves b without a DC path
+vfb bs b dc 0
+vrb bs bc dc 0 ac 0
+cfb bc 0 1
+
+* Start the DC solution of b, x and the servo at vcm
 * The gyrator's DC loop also has a state with an OTA output at a rail, which the solver can otherwise land in.
-.nodeset v(fb)={{ vcm }} v(ra)={{ vcm }} v(xfwd.x)={{ vcm }} v(xrev.x)={{ vcm }}
+.nodeset v(b)={{ vcm }} v(xg.x)={{ vcm }} v(hold)={{ vcm }}
 
 * One OTA alone for Gm
 voin oin 0 dc {{ vcm }} ac 1
 vout oout 0 dc {{ vcm }}
-xota oin vcm oout ixo iyo vdd vss ota
+xota oin vcm oout ixo iyo vcp vcn vdd vss ota
 
 * MIM units of C, and one tank capacitor
 vcu cu 0 dc {{ vcm }} ac 1
@@ -51,24 +58,34 @@ set wr_vecnames
 {% for point in gyrator_points %}
 
 * IY = {{ point.iy_ua }} uA per OTA
-alter iiyf dc = {{ point.gyrator_ua }}u
-alter iiyr dc = {{ point.gyrator_ua }}u
-alter iiyo dc = {{ point.iy_ua }}u
+alter iiyg dc = {{ point.gyrator_ua }}u
+alter iiyo dc = {{ point.iy_ua / 4 }}u
 
-* Keep the DC of the undriven ports and of x
+* Keep the DC of the ports and of x
 op
-set fb_dc = $&v(fb)
-set xf_dc = $&v(xfwd.x)
-set ra_dc = $&v(ra)
-set xr_dc = $&v(xrev.x)
+set a_dc = $&v(a)
+set b_dc = $&v(b)
+set x_dc = $&v(xg.x)
 
-ac lin 119 1meg 60meg
+* Drive a with b at AC ground
+alter @vfa[acmag] = 1
+alter @vrb[acmag] = 0
+ac lin 159 1meg 80meg
+set drive_a = $curplot
+
+* Drive b with a at AC ground
+alter @vfa[acmag] = 0
+alter @vrb[acmag] = 1
+ac lin 159 1meg 80meg
+let y11 = -{$drive_a}.i(vfa)
+let y21 = {$drive_a}.i(vfb)
+let y12 = -i(vfa)
+let y22 = i(vfb)
 let iy = 0*real(frequency) + {{ point.iy_ua }}e-6
-let fb_dc = 0*real(frequency) + $fb_dc
-let xf_dc = 0*real(frequency) + $xf_dc
-let ra_dc = 0*real(frequency) + $ra_dc
-let xr_dc = 0*real(frequency) + $xr_dc
-wrdata gyrator_ac_{{ point.label }}.txt i(vfa) i(vfb) i(vrb) i(vra) i(vout) i(vcu) i(vct) iy fb_dc xf_dc ra_dc xr_dc
+let a_dc = 0*real(frequency) + $a_dc
+let b_dc = 0*real(frequency) + $b_dc
+let x_dc = 0*real(frequency) + $x_dc
+wrdata gyrator_ac_{{ point.label }}.txt y11 y21 y12 y22 i(vout) i(vcu) i(vct) iy b_dc x_dc a_dc
 {% endfor %}
 .endc
 .end

@@ -3,19 +3,20 @@ Robgyra OTA small-signal
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* IX from VREF across a copy of RE, as in the bias block
+* IX from VREF across a copy of RE, as in the bias block, and a quarter of IX and IY into the references
 vref vref 0 dc {{ vref_v }}
 xrx vref rxs vss {{ re_model }} L={{ re_length }} mult=1
 vrx rxs 0 dc 0
-fix vdd ix vrx 1
-iiy vdd iy dc {{ iy_nominal_ua }}u
+fix vdd ix vrx 0.25
+iiy vdd iy dc {{ iy_nominal_ua / 4 }}u
+{{ cascode_bias }}
 
 * Inputs and output at vcm
 vinp inp 0 dc {{ vcm }} ac 0.5
 vinn inn 0 dc {{ vcm }} ac 0.5 180
 vout out 0 dc {{ vcm }} ac 0
 
-xdut inp inn out ix iy vdd vss ota
+xdut inp inn out ix iy vcp vcn vdd vss ota
 
 .control
 set wr_singlescale
@@ -23,7 +24,7 @@ set wr_vecnames
 {% for point in ac_points %}
 
 * IY = {{ point.iy_ua }} uA
-alter iiy dc = {{ point.iy_ua }}u
+alter iiy dc = {{ point.iy_ua / 4 }}u
 
 * Drive the inputs differentially for Gm
 alter @vinp[acmag] = 0.5

@@ -313,9 +313,13 @@ POLY_SPACE = 210
 
 
 class Group:
-    """Unit fingers of one device cell in a row, sharing diffusion where the nets allow"""
+    """Unit fingers of one device cell in a row, sharing diffusion where the nets allow
 
-    def __init__(self, name, unit, fingers, same_orientation=False, gap=ISLAND_GAP):
+    An island starts drain first when only its source can be shared with the next finger; breaks holds the
+    indices of fingers that start a new island whatever their nets.
+    """
+
+    def __init__(self, name, unit, fingers, same_orientation=False, gap=ISLAND_GAP, breaks=()):
         self.name = name
         self.unit = unit
         self.fingers = fingers
@@ -327,6 +331,8 @@ class Group:
         right = None
         stripe_left, stripe_right = unit.stripes[0], unit.stripes[-1]
         for index, finger in enumerate(fingers):
+            if index in breaks:
+                right = None
             if right is not None and can_abut and right == finger.source:
                 left_net, right_net = finger.source, finger.drain
                 x += pitch
@@ -334,9 +340,14 @@ class Group:
                 left_net, right_net = finger.drain, finger.source
                 x += pitch
             else:
-                if right is not None:
+                if index > 0:
                     x += unit.diff.width + gap
                 left_net, right_net = finger.source, finger.drain
+                following = fingers[index + 1] if index + 1 < len(fingers) and index + 1 not in breaks else None
+                if following is not None and can_abut and not same_orientation \
+                        and finger.drain not in (following.source, following.drain) \
+                        and finger.source in (following.source, following.drain):
+                    left_net, right_net = finger.drain, finger.source
                 self.stripes.append(Stripe(stripe_left.moved(x, -unit.diff.y1), left_net))
             self.offsets.append(x)
             self.stripes[-1].gates.append(index)
@@ -527,13 +538,16 @@ class Row:
 class Plan:
     """Tracks in every row and a metal 3 column for each net that leaves a row"""
 
-    def __init__(self, rows, width, ports, rails=("vss", "vdd"), extra=None, apart=None):
+    def __init__(self, rows, width, ports, rails=("vss", "vdd"), extra=None, apart=None, home=None):
+        """extra: more heights that a net's column must reach; apart: least distance of two nets' columns;
+        home: the x from which a net's column looks for its place, instead of the middle of its terminals."""
         self.rows = rows
         self.width = width
         self.ports = list(ports)
         self.rails = set(rails)
         self.extra = extra or {}
         self.apart = apart or {}
+        self.home = home or {}
         self.columns = {}
         self.links = {}
         self.edge = RAIL // 2
@@ -598,7 +612,7 @@ class Plan:
         for net, rows in self.verticals.items():
             xs = sorted(t.box.cx for i in rows for part in ("down", "tied", "up")
                         for t in self.rowdata[i].get(net, {}).get(part, []))
-            wanted[net] = xs[len(xs) // 2]
+            wanted[net] = self.home.get(net, xs[len(xs) // 2])
         placed = {}
         for net in sorted(wanted, key=lambda n: wanted[n]):
             rows = self.verticals[net]

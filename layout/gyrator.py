@@ -20,12 +20,18 @@ CELL = "gyrator"
 # OTAs from left to right, so that a and b each join two neighbours
 ORDER = ["XG4", "XG1", "XG3", "XG2"]
 
+# OTA ports that every OTA shares with the gyrator's own port of that name
+BIASES = ("ix", "iy", "vcp", "vcn")
+
 # Metal 4 bus heights over the OTA row, in pitches from the middle of the ix column
 LEVELS = {"vcm": -1, "ix": 0, "a": 1, "b": 1, "iy": 2}
+
+# Buses that run at the middle of their own OTA column, which lies in another row of the OTA
+OWN_LEVEL = ("vcn", "vcp")
 BUS_WIDTH = 400
 BUS_PITCH = 700
 
-# Run x lowest, so that its drop to C crosses no other bus, and further below vcm to keep their coupling low
+# Run x below vcm, further than the bus pitch to keep their coupling low
 X_SPACE = 1500
 
 # Clearance of new metal 3 from the OTA's own
@@ -91,6 +97,21 @@ class Ota:
         if not near.is_empty():
             raise ValueError(f"ota port {port} cannot reach a bus at y = {y} nm: metal 3 in the way")
         return stretched
+
+
+def own_level(ota, port, taken):
+    """The bus height nearest the middle of the port's column that keeps a pitch from the other buses."""
+    centre = ota.columns[port].cy
+    for step in range(40):
+        for y in sorted({centre + step * BUS_PITCH, centre - step * BUS_PITCH}):
+            if any(abs(y - other) < BUS_PITCH for other in taken.values()):
+                continue
+            try:
+                ota.reach(port, y)
+            except ValueError:
+                continue
+            return y
+    raise ValueError(f"gyrator: no bus height for {port}")
 
 
 def dummy_cell(canvas, ota):
@@ -190,7 +211,7 @@ def build(path):
         raise ValueError(f"the gyrator has OTAs {sorted(nets)}, and the layout places {ORDER}")
     canvas = Canvas(CELL)
     ota = Ota(canvas, OTA_GDS)
-    for port in ("inp", "inn", "out", "ix", "iy"):
+    for port in ("inp", "inn", "out") + BIASES:
         if port not in ota.columns:
             raise ValueError(f"ota has no metal 3 label for {port}")
     unit = canvas.device(GYRATOR_UNIT, DEVICES / f"{GYRATOR_UNIT}.gds")
@@ -223,12 +244,14 @@ def build(path):
     # Bus heights
     level_y = {net: snap(ota.columns["ix"].cy + level * BUS_PITCH) for net, level in LEVELS.items()}
     level_y["x"] = level_y["vcm"] - BUS_WIDTH - X_SPACE
+    for net in OWN_LEVEL:
+        level_y[net] = own_level(ota, net, level_y)
 
     # Vias from every OTA port to its bus
-    print("gyrator: routing a, b, x, vcm, ix and iy on metal 4")
+    print("gyrator: routing a, b, x, vcm, ix, iy, vcp and vcn on metal 4")
     drops = {}
     for name in ORDER:
-        ports = dict(nets[name], ix="ix", iy="iy")
+        ports = dict(nets[name], **{port: port for port in BIASES})
         for port, net in ports.items():
             y = level_y[net]
             stretched = ota.reach(port, y)
@@ -252,10 +275,17 @@ def build(path):
         y = row_y + level_y[net]
         buses[net] = canvas.box("met4", x1, y - half, x2, y + half)
 
-    # Drop x from its bus to the array bus at the middle of the row
+    # Drop x from its bus to the array bus at the middle of the row: on metal 4 up to the OTA row, then on metal 3
+    # where two OTAs abut and hold no metal 3, so that it passes under the metal 4 buses
     centre = width // 2
     drop = Box(centre - DROP_WIDTH // 2, array.bus.y1, centre + DROP_WIDTH // 2, buses["x"].y2)
-    canvas.rect("met4", drop)
+    if min(bus.y1 for bus in buses.values()) < row_y + DROP_WIDTH:
+        raise ValueError("gyrator: a bus runs below the OTA row")
+    change = Box(drop.x1, row_y, drop.x2, row_y + DROP_WIDTH)
+    canvas.box("met4", drop.x1, drop.y1, drop.x2, change.y2)
+    canvas.box("met3", drop.x1, change.y1, drop.x2, drop.y2)
+    for joint in (change, Box(drop.x1, buses["x"].y1, drop.x2, buses["x"].y2)):
+        canvas.grid("via3", joint.grown(-90))
 
     array.draw(canvas, strap, row_y - 100)
 

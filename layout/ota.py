@@ -1,6 +1,5 @@
 """OTA cell layout"""
 
-import itertools
 import sys
 from pathlib import Path
 
@@ -87,31 +86,35 @@ def mirrored(instances, pairs):
     return fingers, step == 1
 
 
-def floorplan(fixed, floating):
-    """Rows for the small groups that fit anywhere: the narrowest cell, then the fewest moves from home."""
-    best = None
-    names = list(floating)
-    for choice in itertools.product(*(list(floating[name]) for name in names)):
-        rows = []
-        for row_name, slots in fixed:
-            items = []
-            for slot in slots:
-                if isinstance(slot, str):
-                    if dict(zip(names, choice)).get(slot) == row_name:
-                        items.append(floating[slot][row_name])
-                else:
-                    items.append(slot)
-            rows.append((row_name, items))
-        widths = []
-        for row_name, items in rows:
-            probe = Row(row_name, items)
-            probe.arrange(EDGE)
-            widths.append(probe.width)
-        moves = sum(1 for name, row in zip(names, choice) if row != next(iter(floating[name])))
-        score = (max(widths), moves)
-        if best is None or score < best[0]:
-            best = (score, rows)
-    return best[1]
+def symmetric(instances, first, second, middle):
+    """Two matched devices on either side of the references, which share their sources in the middle."""
+    references = [name for name in middle for _ in range(instances.fingers(name))]
+    return [first] * instances.fingers(first) + references + [second] * instances.fingers(second)
+
+
+def fingers_of(instances, order):
+    return [instances.finger(name) for name in order]
+
+
+def islands(order, alone):
+    """Finger indices that start a new island, so that the devices named in alone stand on their own."""
+    return {index for index, name in enumerate(order)
+            if index > 0 and (name in alone or order[index - 1] in alone)}
+
+
+def halves(instances, first, second):
+    """Two matched devices in ABBA order, each place half of a device's fingers, so that both share one centroid."""
+    count = instances.fingers(first)
+    if count != instances.fingers(second) or count % 2:
+        raise SizingError(f"{first} and {second} need one even finger count for common-centroid halves")
+    return [instances.finger(name) for name in centroid(first, second, 2) for _ in range(count // 2)]
+
+
+def spread(instances, device, reference):
+    """A reference finger in the middle of the device it mirrors, half of the device on either side."""
+    count = instances.fingers(device)
+    names = [device] * (count // 2) + [reference] * instances.fingers(reference) + [device] * (count - count // 2)
+    return [instances.finger(name) for name in names]
 
 
 def build(path):
@@ -131,42 +134,45 @@ def build(path):
     print("ota: placing unit devices")
     input_pair = Group("input", units["input"], [dummy("vss")] + [instances.finger(n) for n in centroid(
         "XMin1", "XMin2", instances.fingers("XMin1"))] + [dummy("vss")], same_orientation=True)
-    fingers, single = mirrored(instances, [("XMpn", "XMpn"), ("XMxr", "XMxr"), ("XMt1", "XMt2")])
-    tails = Group("tail", units["tail"], fingers, same_orientation=single)
+    tails = Group("tail", units["tail"], fingers_of(instances, symmetric(instances, "XMt1", "XMt2", ["XMpn", "XMxr"])))
     fingers, single = mirrored(instances, [("XMc1", "XMc2")])
     correction = Group("correction", units["correction"], fingers, same_orientation=single)
     fingers, single = mirrored(instances, [("XMn", "XMnm")])
     mirror_n = Group("mirror_n", units["mirror_n"], fingers, same_orientation=single)
-    fingers, single = mirrored(instances, [("XMp1", "XMp2"), ("XMpr", "XMpr")])
-    fold = Group("fold", units["fold"], fingers, same_orientation=single)
-    fingers, single = mirrored(instances, [("XMo1", "XMo2"), ("XMo1m", "XMo2m")])
-    mirror_p = Group("mirror_p", units["mirror_p"], fingers, same_orientation=single)
+    cascode_n = Group("cascode_n", units["cascode_n"], halves(instances, "XMkn", "XMknm"))
+    order = symmetric(instances, "XMp1", "XMp2", ["XMpr"])
+    fold = Group("fold", units["fold"], fingers_of(instances, order), breaks=islands(order, ["XMpr"]))
+    # Each pfet mirror pair and each pair of its cascodes in common-centroid order, the o1 and o2 cascodes in the middle
+    mirror_p1 = Group("mirror_p1", units["mirror_p"], halves(instances, "XMo1", "XMo1m"))
+    mirror_p2 = Group("mirror_p2", units["mirror_p"], halves(instances, "XMo2", "XMo2m"))
+    cascode_p1 = Group("cascode_p1", units["cascode_p"], halves(instances, "XMk1m", "XMk1"))
+    cascode_p2 = Group("cascode_p2", units["cascode_p"], halves(instances, "XMk2m", "XMk2"))
     diodes = Group("diode", units["diode"], [dummy("vss")] + interleaved(instances, "XMd1", "XMd2") + [dummy("vss")])
     gain = Group("gain", units["gain"], [dummy("vss")] + interleaved(instances, "XMq1", "XMq2") + [dummy("vss")])
-    ytail = Group("ytail", units["ytail"], interleaved(instances, "XMy", "XMyr"))
+    ytail = Group("ytail", units["ytail"], spread(instances, "XMy", "XMyr"))
     ce_left = Group("ce1", units["ce"], [instances.finger("XCe1")])
     ce_right = Group("ce2", units["ce"], [instances.finger("XCe2")])
-    groups = [input_pair, tails, correction, mirror_n, fold, mirror_p, diodes, gain, ytail, ce_left, ce_right]
+    groups = [input_pair, tails, correction, mirror_n, cascode_n, fold, mirror_p1, mirror_p2, cascode_p1, cascode_p2,
+              diodes, gain, ytail, ce_left, ce_right]
 
     # Passives
     re_unit, re_first, re_second = passives["XRe"]
     rd_unit, rd_first, rd_second = passives["XRd"]
     degeneration = Passive("re", re_unit, (re_first, re_second), rotate=True)
-    load_resistor = Passive("rd", rd_unit, (rd_second, rd_first), directions=("down", "up"))
+    # RD with cs at the bottom, which goes straight down to the diodes' source track, and vss on top
+    load_resistor = Passive("rd", rd_unit, (rd_first, rd_second), directions=("down", "up"))
 
-    # Rows from the bottom up, CE on either side of RE; the small groups go where the cell stays narrowest
-    fixed = [
-        ("ytail", [ce_left, degeneration, ce_right, "rd", ytail, "mirror_n", "correction"]),
-        ("input", [input_pair, "correction", tails, "mirror_n", "rd"]),
-        ("gain", ["rd", diodes, gain, "mirror_n", "correction"]),
+    # Rows from the bottom up, CE on either side of RE. The lag of Gm grows with the capacitance of d1, d2, o1, o2
+    # and nm, so the rows keep their wires short: the input row lies between the diodes and the fold, which all
+    # hold d1 and d2; the nfet mirror and its cascodes lie in the row below the pfet ones, with which they share nm;
+    # and the pfet mirrors lie beside the fold, with the o1 and o2 cascodes in the middle of their blocks above.
+    rows = [
+        Row("ytail", [ce_left, degeneration, ce_right, ytail]),
+        Row("gain", [load_resistor, diodes, gain]),
+        Row("input", [input_pair, tails, correction, mirror_n, cascode_n]),
+        Row("fold", [fold, mirror_p2, mirror_p1], well="n"),
+        Row("cascode", [cascode_p2, cascode_p1], well="n"),
     ]
-    floating = {
-        "correction": {"input": correction, "gain": correction, "ytail": correction},
-        "mirror_n": {"input": mirror_n, "gain": mirror_n, "ytail": mirror_n},
-        "rd": {"ytail": load_resistor, "gain": load_resistor, "input": load_resistor},
-    }
-    rows = [Row(name, items) for name, items in floorplan(fixed, floating)]
-    rows.append(Row("pmos", [fold, mirror_p], well="n"))
     for row in rows:
         row.arrange(EDGE)
         print(f"ota: row {row.name}: {', '.join(item.name for item in row.items)}")
@@ -175,22 +181,25 @@ def build(path):
     # Columns and tracks
     # Give vdd a column, because the CE gates are the only vdd terminals in an nfet row and must reach the pmos rail track.
     print("ota: planning tracks and columns")
-    plan = Plan(rows, width, OTA_PORTS, extra={"vdd": []}, apart={frozenset(("d1", "d2")): PAIR_APART})
+    # Put the out column at the right edge and keep the inputs at the left, so that the gyrator's a and b buses,
+    # which run from one OTA's out to the next one's input, stay short.
+    plan = Plan(rows, width, OTA_PORTS, extra={"vdd": []}, apart={frozenset(("d1", "d2")): PAIR_APART},
+                home={"out": width - EDGE})
     plan.decide()
     plan.choose_columns(EDGE - 400, width - EDGE + 400)
     plan.assign_tracks()
 
     # Rows from the bottom rail up, sharing their tap stripes
     centre = RAIL // 2
-    ring_centres = [centre]
+    p_centres, n_centres = [centre], []
     for row in rows:
         low, high = row.ring_offsets()
-        if row.well == "n":
+        if row.well == "n" and not n_centres:
             centre += NWELL_GAP
-            nwell_low = centre
+            n_centres.append(centre)
         row.place(centre - low)
         centre = row.y + high
-        ring_centres.append(centre)
+        (n_centres if row.well == "n" else p_centres).append(centre)
     height = centre + RAIL // 2
 
     print("ota: drawing")
@@ -200,8 +209,8 @@ def build(path):
     plan.draw(canvas)
 
     # Taps, rails and the n-well
-    tap_region(canvas, width, "p", ring_centres[:len(rows)], rail_low=True, edge_low=True)
-    tap_region(canvas, width, "n", [nwell_low, ring_centres[-1]], rail_high=True, edge_high=True)
+    tap_region(canvas, width, "p", p_centres, rail_low=True, edge_low=True)
+    tap_region(canvas, width, "n", n_centres, rail_high=True, edge_high=True)
 
     # Port labels
     for port in OTA_PORTS:

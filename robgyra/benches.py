@@ -12,6 +12,7 @@ from robgyra import passives, sizing, target
 TEMPLATES = sizing.ROOT / "benches"
 DECKS = sizing.ROOT / "build" / "benches"
 GYRATOR_POINTS = 12
+GYRATOR_MARGIN = 0.1
 
 
 class BenchError(Exception):
@@ -28,6 +29,33 @@ def number(table, key, minimum=0.0, maximum=math.inf, section="ota"):
     if not minimum < value < maximum:
         raise BenchError(f"{section}.{key} = {value} is outside {minimum} to {maximum}")
     return float(value)
+
+
+CASCODE_BIAS = """* Cascode bias: one finger of each cascode as a diode on its drop from the rail
+vdropn dropn 0 dc {drop}
+vbiasn vdd biasn dc 0
+ibiasn biasn vcn dc {finger_n}u
+xbiasn vcn vcn dropn vss {model_n} L={l_n} W={w_n} nf=1
+vdropp vdd dropp dc {drop}
+ibiasp vcp 0 dc {finger_p}u
+xbiasp vcp vcp dropp vdd {model_p} L={l_p} W={w_p} nf=1"""
+
+
+def cascode_lines(data):
+    """Testbench lines that set vcp and vcn as the bias block will, from a replica of one cascode finger."""
+    ota = data["ota"]
+    try:
+        cascode = ota["cascode"]
+        devices = {kind: ota["device"][f"cascode_{kind}"] for kind in ("p", "n")}
+        values = {"drop": number(cascode, "drop_v", maximum=0.9, section="ota.cascode")}
+        for kind, device in devices.items():
+            values[f"finger_{kind}"] = number(cascode, f"finger_{kind}_ua", section="ota.cascode")
+            values[f"model_{kind}"] = device["model"]
+            values[f"l_{kind}"] = number(device, "l", section=f"ota.device.cascode_{kind}")
+            values[f"w_{kind}"] = number(device, "w", section=f"ota.device.cascode_{kind}")
+    except (KeyError, TypeError):
+        raise BenchError("sizing file lacks ota.cascode or the cascode devices") from None
+    return CASCODE_BIAS.format(**values)
 
 
 def bias(data):
@@ -67,6 +95,7 @@ def bias(data):
         "re_model": re_model,
         "re_length": re_length,
         "ac_points": ac_points,
+        "cascode_bias": cascode_lines(data),
     }
 
 
@@ -89,9 +118,24 @@ def gyrator(data, target_path=target.TARGET):
     low, high = min(lows), max(highs)
     if not high > low:
         raise BenchError(f"the characterised IY range {low} to {high} uA is empty")
+
+    # Span the IY that the tuning sweep can set at any trim code, inside the characterised range.
+    # Below it the OTAs' offsets can pull the gyrator's DC loop off vcm, which no oscillator sees.
+    try:
+        vco = target.load(target_path)
+        trim = data["trim"]
+        least = number(trim, "itune_low_ua", section="trim") * target.trim_gain(vco, 0) / (1 + GYRATOR_MARGIN)
+        most = number(trim, "itune_high_ua", section="trim") * target.trim_gain(vco, vco["trim"]["codes"] - 1) * (1 + GYRATOR_MARGIN)
+    except (KeyError, TypeError):
+        raise BenchError("sizing file lacks [trim] itune_low_ua and itune_high_ua") from None
+    except target.TargetError as error:
+        raise BenchError(str(error)) from None
+    low, high = max(low, least), min(high, most)
+    if not high > low:
+        raise BenchError(f"the tuning range of IY lies outside the characterised {min(lows)} to {max(highs)} uA")
     grid = np.geomspace(low, high, GYRATOR_POINTS)
     points = [
-        {"label": f"iy{k}", "iy_ua": round(float(iy), 4), "gyrator_ua": round(4 * float(iy), 4)}
+        {"label": f"iy{k}", "iy_ua": round(float(iy), 4), "gyrator_ua": round(float(iy), 4)}
         for k, iy in enumerate(grid, start=1)
     ]
 

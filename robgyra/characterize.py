@@ -18,22 +18,23 @@ vss vss 0 0
 vref vref 0 dc {vref}
 xrx vref rxs vss {re_model} L={re_length} mult=1
 vrx rxs 0 dc 0
-fix vdd ix vrx 1
-iiy vdd iy dc {iy}u
+fix vdd ix vrx 0.25
+iiy vdd iy dc {iy_reference}u
+{cascode}
 vinp inp 0 dc {vcm} ac 1
 vinn inn 0 dc {vcm} ac 0
 vout out 0 dc {vcm} ac 0
-xdut inp inn out ix iy vdd vss ota
+xdut inp inn out ix iy vcp vcn vdd vss ota
 .control
 op
-let supply = -i(vdd)
+let supply = -i(vdd) - i(vbiasn) - i(vdropp)
 let ix_a = i(vrx)
 print supply ix_a
 {sweep}
 let y = i(vout)
 let gm = mag(y)
 let lag = -180/pi*cph(y)
-print gm[0] lag[9] lag[19] lag[29]
+print gm[0] gm[9] gm[19] gm[29] lag[9] lag[19] lag[29]
 {sweep}
 let yin = -i(vinp)
 let ci = imag(yin)/(2*pi*real(frequency))
@@ -60,7 +61,8 @@ def point(netlist, corner, iy_ua, bias, folder):
         vref=bias["vref_v"],
         re_model=bias["re_model"],
         re_length=bias["re_length"],
-        iy=iy_ua,
+        iy_reference=iy_ua / 4,
+        cascode=bias["cascode"],
         vcm=bias["vcm"],
         sweep=AC_SWEEP,
     )
@@ -68,6 +70,9 @@ def point(netlist, corner, iy_ua, bias, folder):
     values = {
         "iy_ua": iy_ua,
         "gm_us": result.value("gm[0]") * 1e6,
+        "gm_10mhz_us": result.value("gm[9]") * 1e6,
+        "gm_20mhz_us": result.value("gm[19]") * 1e6,
+        "gm_30mhz_us": result.value("gm[29]") * 1e6,
         "lag_10mhz_deg": result.value("lag[9]"),
         "lag_20mhz_deg": result.value("lag[19]"),
         "lag_30mhz_deg": result.value("lag[29]"),

@@ -132,29 +132,41 @@ def node_capacitances(two_port, c_a, c_b):
 
 
 def resonance(two_port, c_a, c_b):
-    """Frequency where L resonates with the series of the capacitances at a and b."""
+    """Lowest frequency where L resonates with the series of the capacitances at a and b.
+
+    The search ends where L stops being positive, and what lies above the first resonance is
+    left out, because L falls to zero towards the gyrator's own resonance.
+    """
     frequency = two_port.frequency
     inductance = two_port.inductance()
     total_a, total_b = node_capacitances(two_port, c_a, c_b)
-    for name, values in (("L", inductance), ("the capacitance at a", total_a), ("the capacitance at b", total_b)):
-        if np.any(values <= 0):
-            where = frequency[np.argmax(values <= 0)]
-            raise GyratorError(f"{name} is not positive at {where / 1e6:g} MHz")
+    inductive = len(frequency) if np.all(inductance > 0) else int(np.argmax(inductance <= 0))
 
-    # Interpolate the ratio of f to the resonance frequency, which is near linear in f
-    ratio = two_port.omega * np.sqrt(inductance * total_a * total_b / (total_a + total_b))
-    above = ratio >= 1
-    if np.all(above):
-        return Resonance(None, "below")
-    if not np.any(above):
+    # Follow the sign of w^2*L*Ca*Cb - (Ca + Cb), the tank's determinant times -L, which rises
+    # through zero at the resonance. Mismatched halves give an inductive shunt share at a or b
+    # that turns a node's capacitance negative at low frequency, where the ratio form has no root.
+    omega = two_port.omega[:inductive]
+    excess = omega**2 * inductance[:inductive] * total_a[:inductive] * total_b[:inductive]
+    excess -= total_a[:inductive] + total_b[:inductive]
+    above = excess >= 0
+    if inductive == 0 or not np.any(above):
+        if inductive < len(frequency):
+            raise GyratorError(f"L is not positive at {frequency[inductive] / 1e6:g} MHz")
         return Resonance(None, "above")
-    changes = np.flatnonzero(above[1:] != above[:-1])
-    if above[0] or len(changes) != 1:
-        places = ", ".join(f"{frequency[i] / 1e6:.4g}" for i in changes)
+    if above[0]:
+        if np.all(above):
+            return Resonance(None, "below")
+        places = ", ".join(f"{frequency[i] / 1e6:.4g}" for i in np.flatnonzero(above[1:] != above[:-1]))
         raise GyratorError(f"the tank resonates more than once in the sweep (near {places} MHz)")
-    i = changes[0]
-    share = (1 - ratio[i]) / (ratio[i + 1] - ratio[i])
-    return Resonance(float(frequency[i] + share * (frequency[i + 1] - frequency[i])), "inside")
+    i = int(np.argmax(above)) - 1
+    for name, values in (("the capacitance at a", total_a), ("the capacitance at b", total_b)):
+        if np.any(values[i:i + 2] <= 0):
+            raise GyratorError(f"{name} is not positive at {frequency[i] / 1e6:g} MHz, next to the resonance")
+
+    # Interpolate in f squared, where the determinant of an ideal tank is linear
+    share = -excess[i] / (excess[i + 1] - excess[i])
+    squared = frequency[i] ** 2 + share * (frequency[i + 1] ** 2 - frequency[i] ** 2)
+    return Resonance(float(math.sqrt(squared)), "inside")
 
 
 # Tuning

@@ -16,15 +16,11 @@ DC_COLUMNS = ["v-sweep", "i(vout)", "iy"]
 GM_COLUMNS = ["frequency", "i(vout)", "i(vout)", "iy", "iy"]
 INPUT_COLUMNS = ["frequency", "i(vinp)", "i(vinp)"]
 OUTPUT_COLUMNS = ["frequency", "i(vout)", "i(vout)"]
-GYRATOR_CURRENTS = ["i(vfa)", "i(vfb)", "i(vrb)", "i(vra)", "i(vout)", "i(vcu)", "i(vct)"]
-GYRATOR_LEVELS = {
-    "fb_dc": "b of the gyrator driven at a",
-    "xf_dc": "x of the gyrator driven at a",
-    "ra_dc": "a of the gyrator driven at b",
-    "xr_dc": "x of the gyrator driven at b",
-}
+GYRATOR_CURRENTS = ["y11", "y21", "y12", "y22", "i(vout)", "i(vcu)", "i(vct)"]
+GYRATOR_LEVELS = {"b_dc": "b", "x_dc": "x"}
+GYRATOR_PORT = "a_dc"
 GYRATOR_COLUMNS = ["frequency"] + [name for current in GYRATOR_CURRENTS for name in (current, current)]
-GYRATOR_COLUMNS += ["iy"] + list(GYRATOR_LEVELS)
+GYRATOR_COLUMNS += ["iy"] + list(GYRATOR_LEVELS) + [GYRATOR_PORT]
 GYRATOR_REAL = {name: 1 + 2 * i for i, name in enumerate(GYRATOR_CURRENTS)}
 TUNING_MHZ = (10, 20, 30)
 
@@ -98,7 +94,7 @@ def ota_ac(folder, bias):
 def gyrator_ac(folder, values):
     """Inductance, Q and shunt capacitance of the gyrator at the IY that tunes the tank to 10, 20 and 30 MHz."""
     frequency = None
-    iy, two_ports, gms, levels = [], [], [], {}
+    iy, two_ports, gms, levels, ports = [], [], [], {}, {}
     for point in values["gyrator_points"]:
         label = point["label"]
         path = folder / f"gyrator_ac_{label}.txt"
@@ -112,10 +108,9 @@ def gyrator_ac(folder, values):
         def current(name):
             return table[:, GYRATOR_REAL[name]] + 1j * table[:, GYRATOR_REAL[name] + 1]
 
-        # Take currents into the ports from the sources' branch currents
         try:
             two_ports.append(gyrator.TwoPort(
-                frequency, y11=-current("i(vfa)"), y12=current("i(vra)"), y21=current("i(vfb)"), y22=-current("i(vrb)"),
+                frequency, y11=current("y11"), y12=current("y12"), y21=current("y21"), y22=current("y22"),
             ))
         except gyrator.GyratorError as error:
             raise measure.MeasureError(f"{path}: {error}") from None
@@ -126,6 +121,7 @@ def gyrator_ac(folder, values):
         gms.append(abs(gm))
         for name, node in GYRATOR_LEVELS.items():
             levels[f"{node} at IY = {point['iy_ua']:g} uA"] = table[0, GYRATOR_COLUMNS.index(name)]
+        ports[f"a at IY = {point['iy_ua']:g} uA"] = table[0, GYRATOR_COLUMNS.index(GYRATOR_PORT)]
 
         # Keep the MIM capacitances of the first point
         if len(iy) == 1:
@@ -135,9 +131,10 @@ def gyrator_ac(folder, values):
             if np.any(c_units <= 0) or np.any(c_tank <= 0):
                 raise measure.MeasureError(f"{path}: a MIM capacitance is not positive")
 
-    # Check the DC of every undriven node
+    # Check the DC of every undriven node, and keep the level of a that holds b at vcm
     try:
         node, offset = gyrator.largest_offset(levels, values["vcm"])
+        _, port_offset = gyrator.largest_offset(ports, values["vcm"])
     except gyrator.GyratorError as error:
         raise measure.MeasureError(str(error)) from None
     if abs(offset) > DC_LIMIT:
@@ -148,6 +145,7 @@ def gyrator_ac(folder, values):
     first = measure.frequency_index(frequency, 1e6)
     figures = [
         ("dc_offset_mv", offset * 1e3),
+        ("port_offset_mv", port_offset * 1e3),
         ("c_pf", c_units[first] * 1e12),
         ("c_tank_pf", c_tank[first] * 1e12),
     ]

@@ -108,7 +108,7 @@ def capacitor_names(count):
 def gyrator_instances(data):
     """Model, nets and parameters of every gyrator instance."""
     side, count = gyrator_units(data)
-    found = {name: expected("ota", [inp, inn, out, "ix", "iy", "vdd", "vss"], {}) for name, inp, inn, out in GYRATOR_OTA}
+    found = {name: expected("ota", [inp, inn, out, "ix", "iy", "vcp", "vcn", "vdd", "vss"], {}) for name, inp, inn, out in GYRATOR_OTA}
     _prefix, model, top, bottom = GYRATOR_CAP
     for name in capacitor_names(count):
         found[name] = expected(model, [top, bottom], {"W": side, "L": side})

@@ -7,16 +7,17 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
 
 # OTA instances: group, drain, gate, source, bulk, units of the group's device
+# The references take a fraction of the device they mirror, so the bias block supplies a quarter of IX and IY.
 OTA_MOS = [
     ("XMin1", "input", "d1", "inp", "s1", "vss", 1),
     ("XMin2", "input", "d2", "inn", "s2", "vss", 1),
     ("XMt1", "tail", "s1", "ix", "vss", "vss", 1),
     ("XMt2", "tail", "s2", "ix", "vss", "vss", 1),
-    ("XMxr", "tail", "ix", "ix", "vss", "vss", 2),
-    ("XMpn", "tail", "pb", "ix", "vss", "vss", 2),
+    ("XMxr", "tail", "ix", "ix", "vss", "vss", 0.5),
+    ("XMpn", "tail", "pb", "ix", "vss", "vss", 0.5),
     ("XMc1", "correction", "s1", "iy", "vss", "vss", 1),
     ("XMc2", "correction", "s2", "iy", "vss", "vss", 1),
-    ("XMpr", "fold", "pb", "pb", "vdd", "vdd", 1),
+    ("XMpr", "fold", "pb", "pb", "vdd", "vdd", 0.25),
     ("XMp1", "fold", "d1", "pb", "vdd", "vdd", 1),
     ("XMp2", "fold", "d2", "pb", "vdd", "vdd", 1),
     ("XMd1", "diode", "d1", "d1", "cs", "vss", 1),
@@ -24,13 +25,19 @@ OTA_MOS = [
     ("XMq1", "gain", "o1", "d1", "ct", "vss", 1),
     ("XMq2", "gain", "o2", "d2", "ct", "vss", 1),
     ("XMy", "ytail", "ct", "iy", "vss", "vss", 1),
-    ("XMyr", "ytail", "iy", "iy", "vss", "vss", 1),
-    ("XMo1", "mirror_p", "o1", "o1", "vdd", "vdd", 1),
-    ("XMo1m", "mirror_p", "nm", "o1", "vdd", "vdd", 1),
-    ("XMo2", "mirror_p", "o2", "o2", "vdd", "vdd", 1),
-    ("XMo2m", "mirror_p", "out", "o2", "vdd", "vdd", 1),
-    ("XMn", "mirror_n", "nm", "nm", "vss", "vss", 1),
-    ("XMnm", "mirror_n", "out", "nm", "vss", "vss", 1),
+    ("XMyr", "ytail", "iy", "iy", "vss", "vss", 0.25),
+    ("XMo1", "mirror_p", "p1", "o1", "vdd", "vdd", 1),
+    ("XMo1m", "mirror_p", "p1m", "o1", "vdd", "vdd", 1),
+    ("XMo2", "mirror_p", "p2", "o2", "vdd", "vdd", 1),
+    ("XMo2m", "mirror_p", "p2m", "o2", "vdd", "vdd", 1),
+    ("XMk1", "cascode_p", "o1", "vcp", "p1", "vdd", 1),
+    ("XMk1m", "cascode_p", "nm", "vcp", "p1m", "vdd", 1),
+    ("XMk2", "cascode_p", "o2", "vcp", "p2", "vdd", 1),
+    ("XMk2m", "cascode_p", "out", "vcp", "p2m", "vdd", 1),
+    ("XMn", "mirror_n", "n1", "nm", "vss", "vss", 1),
+    ("XMnm", "mirror_n", "n2", "nm", "vss", "vss", 1),
+    ("XMkn", "cascode_n", "nm", "vcn", "n1", "vss", 1),
+    ("XMknm", "cascode_n", "out", "vcn", "n2", "vss", 1),
     ("XCe1", "ce", "s1", "vdd", "s1", "vss", 1),
     ("XCe2", "ce", "s2", "vdd", "s2", "vss", 1),
 ]
@@ -41,7 +48,7 @@ OTA_PASSIVE = [
     ("XRd", "rd", "cs", "vss"),
 ]
 
-OTA_PORTS = ["inp", "inn", "out", "ix", "iy", "vdd", "vss"]
+OTA_PORTS = ["inp", "inn", "out", "ix", "iy", "vcp", "vcn", "vdd", "vss"]
 
 # Gyrator OTAs: name, inp, inn, out
 GYRATOR_OTA = [
@@ -54,7 +61,7 @@ GYRATOR_OTA = [
 # Unit capacitors of C: name prefix, model, top plate, bottom plate
 GYRATOR_CAP = ("XC", "sky130_fd_pr__cap_mim_m3_1", "x", "vss")
 
-GYRATOR_PORTS = ["a", "b", "vcm", "ix", "iy", "vdd", "vss"]
+GYRATOR_PORTS = ["a", "b", "vcm", "ix", "iy", "vcp", "vcn", "vdd", "vss"]
 
 
 class SizingError(Exception):
@@ -80,6 +87,9 @@ def mos_size(data, group, units=1):
     try:
         device = data["ota"]["device"][group]
         fingers = int(device["fingers"]) * units
-        return device["model"], device["w"] * fingers, device["l"], fingers
     except KeyError as error:
         raise SizingError(f"sizing file lacks {error} for OTA device {group}") from error
+    if fingers != int(fingers) or fingers < 1:
+        raise SizingError(f"{units} of the {device['fingers']} fingers of OTA device {group} is not a whole number of fingers")
+    fingers = int(fingers)
+    return device["model"], device["w"] * fingers, device["l"], fingers

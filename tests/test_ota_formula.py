@@ -10,12 +10,13 @@ TOLERANCE = 0.15
 BENCH = """
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-iix vdd ix dc {ix}u
-iiy vdd iy dc {iy}u
+iix vdd ix dc {ix_reference}u
+iiy vdd iy dc {iy_reference}u
+{cascode}
 vinp inp 0 dc {vcm} ac 0.5
 vinn inn 0 dc {vcm} ac 0.5 180
 vout out 0 dc {vcm}
-xdut inp inn out ix iy vdd vss ota
+xdut inp inn out ix iy vcp vcn vdd vss ota
 
 * RE carries no current at zero input, so a copy of it with 1 mV across gives its value
 {probe}
@@ -65,8 +66,9 @@ def test_gm_matches_formula(corner, ota_netlist, ota_bias, tmp_path, report):
         for parameter in ("gm", "gmbs", "id"):
             vectors[device.name, parameter] = spice.mos_vector("xdut", device, parameter)
     body = BENCH.format(
-        ix=ota_bias["ix_ua"],
-        iy=ota_bias["iy_nominal_ua"],
+        ix_reference=ota_bias["ix_ua"] / 4,
+        iy_reference=ota_bias["iy_nominal_ua"] / 4,
+        cascode=ota_bias["cascode_bias"],
         vcm=ota_bias["vcm"],
         probe=probe_line(resistor),
         vectors=" ".join(vectors.values()),

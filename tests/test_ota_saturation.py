@@ -33,7 +33,8 @@ def test_devices_saturated(corner, end, offset_inp, offset_inn, ota_netlist, ota
     condition = f"{corner}, IY = {iy:g} uA, inp at {vcm + offset_inp:g} V, inn at {vcm + offset_inn:g} V"
     report(f"operating point at {condition}")
     devices = headroom.operating_point(
-        ota_netlist, corner, ota_bias["ix_ua"], iy, vcm + offset_inp, vcm + offset_inn, vcm, tmp_path / f"{corner}_{end}"
+        ota_netlist, corner, ota_bias["ix_ua"], iy, vcm + offset_inp, vcm + offset_inn, vcm, tmp_path / f"{corner}_{end}",
+        ota_bias["cascode_bias"],
     )
 
     # Compare every device's vds with what saturation needs

@@ -223,7 +223,7 @@ def expected_gyrator(sizing):
         gyrator = tomllib.load(handle)["gyrator"]
     expected = {}
     for name, inp, inn, out in GYRATOR_OTA:
-        expected[name] = ("ota", [inp, inn, out, "ix", "iy", "vdd", "vss"], {})
+        expected[name] = ("ota", [inp, inn, out, "ix", "iy", "vcp", "vcn", "vdd", "vss"], {})
     prefix, model, top, bottom = GYRATOR_CAP
     side = gyrator["c_unit_side_um"]
     for index in range(1, gyrator["c_units"] + 1):
@@ -356,7 +356,7 @@ def test_gyrator_symbol_pins_follow_the_ports():
 
 @pytest.mark.parametrize("old, new, message", [
     ("XG3 x vcm b", "XG3 a vcm b", "XG3 of gyrator is on a vcm b"),
-    ("XG1 a vcm x ix iy vdd vss ota", "XG1 a vcm x ix iy vdd vss ota m=2", "repeat the instance"),
+    ("XG1 a vcm x ix iy vcp vcn vdd vss ota", "XG1 a vcm x ix iy vcp vcn vdd vss ota m=2", "repeat the instance"),
     ("XC1 x vss sky130_fd_pr__cap_mim_m3_1", "XC1 x vss sky130_fd_pr__cap_mim_m4_2", "XC1 is sky130_fd_pr__cap_mim_m4_2"),
     ("XC2 x vss", "XC2 vss x", "XC2 of gyrator is on vss x"),
     ("XC1 x vss sky130_fd_pr__cap_mim_m3_1 W=", "XC1 x vss sky130_fd_pr__cap_mim_m3_1 W=1", "XC1 has W="),

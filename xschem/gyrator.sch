@@ -90,3 +90,13 @@ C {devices/lab_pin.sym} 710 -210 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 710 10 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 -250 0 1 {name=l25 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 300 160 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 -450 0 1 {name=l27 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 60 -350 0 1 {name=l28 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 60 -90 0 1 {name=l29 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 60 10 0 1 {name=l30 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 760 -450 0 1 {name=l31 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 760 -350 0 1 {name=l32 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 760 -150 0 1 {name=l33 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l34 sig_type=std_logic lab=vcn}
+C {devices/ipin.sym} -640 -260 0 0 {name=p8 lab=vcp}
+C {devices/ipin.sym} -640 -220 0 0 {name=p9 lab=vcn}

@@ -10,7 +10,7 @@ T {Sizes are read from the Tcl array ota, which robgyra.schematic writes from de
 T {Bias} 40 -820 0 0 0.5 0.5 {}
 T {Input pair, tails and fold} 660 -820 0 0 0.5 0.5 {}
 T {Gain cell} 2140 -820 0 0 0.5 0.5 {}
-T {Output mirrors} 3240 -820 0 0 0.5 0.5 {}
+T {Output mirrors, low-voltage cascodes} 3240 -820 0 0 0.5 0.5 {}
 T {Compensation} 1080 -20 0 0 0.4 0.4 {}
 N 80 -200 -70 -200 {}
 N 270 -200 420 -200 {}
@@ -56,7 +56,6 @@ N 1170 -270 1540 -270 {}
 N 2180 -400 2030 -400 {}
 N 2360 -400 2510 -400 {}
 N 2780 -400 2630 -400 {}
-N 2960 -400 3110 -400 {}
 N 2220 -400 2320 -400 {}
 N 2820 -400 2920 -400 {}
 N 2220 -400 2220 -460 {}
@@ -87,46 +86,11 @@ N 2180 -330 2180 -280 {}
 N 2180 -330 2130 -330 {}
 N 2960 -370 2960 -330 {}
 N 2180 -220 2180 -100 {}
-N 3280 -600 3130 -600 {}
-N 3460 -600 3610 -600 {}
-N 3880 -600 3730 -600 {}
-N 4060 -600 4210 -600 {}
-N 3460 -200 3310 -200 {}
-N 3880 -200 4030 -200 {}
-N 3320 -600 3420 -600 {}
-N 3920 -600 4020 -600 {}
-N 3320 -600 3320 -540 {}
-N 3320 -540 3280 -540 {}
-N 3280 -570 3280 -540 {}
-N 3280 -540 3280 -500 {}
-N 4020 -600 4020 -540 {}
-N 4020 -540 4060 -540 {}
-N 4060 -570 4060 -540 {}
-N 4060 -540 4060 -500 {}
-N 3500 -200 3670 -200 {}
-N 3670 -200 3840 -200 {}
-N 3460 -570 3460 -400 {}
-N 3460 -400 3460 -260 {}
-N 3460 -260 3460 -230 {}
-N 3460 -260 3670 -260 {}
-N 3670 -260 3670 -200 {}
-N 3460 -400 3400 -400 {}
-N 3880 -570 3880 -400 {}
-N 3880 -400 3880 -230 {}
-N 3880 -400 3960 -400 {}
 N 270 -630 270 -700 {}
 N 1040 -630 1040 -700 {}
 N 1540 -630 1540 -700 {}
-N 3280 -630 3280 -700 {}
-N 3460 -630 3460 -700 {}
-N 3880 -630 3880 -700 {}
-N 4060 -630 4060 -700 {}
 N 270 -700 1040 -700 {}
 N 1040 -700 1540 -700 {}
-N 1540 -700 3280 -700 {}
-N 3280 -700 3460 -700 {}
-N 3460 -700 3880 -700 {}
-N 3880 -700 4060 -700 {}
 N 80 -170 80 -100 {}
 N 270 -170 270 -100 {}
 N 720 -170 720 -100 {}
@@ -135,8 +99,6 @@ N 1540 -170 1540 -100 {}
 N 1860 -170 1860 -100 {}
 N 2570 -170 2570 -100 {}
 N 2750 -170 2750 -100 {}
-N 3460 -170 3460 -100 {}
-N 3880 -170 3880 -100 {}
 N 80 -100 270 -100 {}
 N 270 -100 720 -100 {}
 N 720 -100 1040 -100 {}
@@ -145,8 +107,6 @@ N 1540 -100 1860 -100 {}
 N 1860 -100 2180 -100 {}
 N 2180 -100 2570 -100 {}
 N 2570 -100 2750 -100 {}
-N 2750 -100 3460 -100 {}
-N 3460 -100 3880 -100 {}
 N 1180 30 1230 30 {}
 N 1180 60 1230 60 {}
 N 1180 90 1230 90 {}
@@ -341,7 +301,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3110 -400 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 -500 0 0 {name=l31 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2960 -500 0 1 {name=l32 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 2360 -500 0 0 {name=l33 sig_type=std_logic lab=o1}
@@ -375,7 +334,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2130 -330 0 0 {name=l39 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 2960 -330 0 1 {name=l40 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 2160 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 1 {name=Mo1
+C {devices/lab_pin.sym} 270 -700 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -640 0 1 {name=Mo1
 L=tcleval($ota(XMo1,L))
 W=tcleval($ota(XMo1,W))
 nf=tcleval($ota(XMo1,nf))
@@ -383,8 +344,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3130 -600 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 -600 0 0 {name=Mo1m
+C {devices/lab_pin.sym} 3280 -610 0 0 {name=l101 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 3280 -670 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3280 -640 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 -640 0 1 {name=l104 sig_type=std_logic lab=o1}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -640 0 0 {name=Mo1m
 L=tcleval($ota(XMo1m,L))
 W=tcleval($ota(XMo1m,W))
 nf=tcleval($ota(XMo1m,nf))
@@ -392,8 +356,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3610 -600 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 1 {name=Mo2m
+C {devices/lab_pin.sym} 3620 -610 0 1 {name=l105 sig_type=std_logic lab=p1m}
+C {devices/lab_pin.sym} 3620 -670 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 -640 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -640 0 0 {name=l108 sig_type=std_logic lab=o1}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -640 0 1 {name=Mo2m
 L=tcleval($ota(XMo2m,L))
 W=tcleval($ota(XMo2m,W))
 nf=tcleval($ota(XMo2m,nf))
@@ -401,8 +368,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3730 -600 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4040 -600 0 0 {name=Mo2
+C {devices/lab_pin.sym} 3880 -610 0 0 {name=l109 sig_type=std_logic lab=p2m}
+C {devices/lab_pin.sym} 3880 -670 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3880 -640 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 -640 0 1 {name=l112 sig_type=std_logic lab=o2}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -640 0 0 {name=Mo2
 L=tcleval($ota(XMo2,L))
 W=tcleval($ota(XMo2,W))
 nf=tcleval($ota(XMo2,nf))
@@ -410,8 +380,83 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4210 -600 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 -200 0 1 {name=Mn
+C {devices/lab_pin.sym} 4220 -610 0 1 {name=l113 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4220 -670 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 -640 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4180 -640 0 0 {name=l116 sig_type=std_logic lab=o2}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -480 0 1 {name=Mk1
+L=tcleval($ota(XMk1,L))
+W=tcleval($ota(XMk1,W))
+nf=tcleval($ota(XMk1,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 -450 0 0 {name=l117 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 3280 -510 0 0 {name=l118 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 3280 -480 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 -480 0 1 {name=l120 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -480 0 0 {name=Mk1m
+L=tcleval($ota(XMk1m,L))
+W=tcleval($ota(XMk1m,W))
+nf=tcleval($ota(XMk1m,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -450 0 1 {name=l121 sig_type=std_logic lab=nm}
+C {devices/lab_pin.sym} 3620 -510 0 1 {name=l122 sig_type=std_logic lab=p1m}
+C {devices/lab_pin.sym} 3620 -480 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -480 0 0 {name=l124 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -480 0 1 {name=Mk2m
+L=tcleval($ota(XMk2m,L))
+W=tcleval($ota(XMk2m,W))
+nf=tcleval($ota(XMk2m,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 -450 0 0 {name=l125 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3880 -510 0 0 {name=l126 sig_type=std_logic lab=p2m}
+C {devices/lab_pin.sym} 3880 -480 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 -480 0 1 {name=l128 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -480 0 0 {name=Mk2
+L=tcleval($ota(XMk2,L))
+W=tcleval($ota(XMk2,W))
+nf=tcleval($ota(XMk2,nf))
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -450 0 1 {name=l129 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 4220 -510 0 1 {name=l130 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4220 -480 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4180 -480 0 0 {name=l132 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -320 0 0 {name=Mkn
+L=tcleval($ota(XMkn,L))
+W=tcleval($ota(XMkn,W))
+nf=tcleval($ota(XMkn,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -350 0 1 {name=l133 sig_type=std_logic lab=nm}
+C {devices/lab_pin.sym} 3620 -290 0 1 {name=l134 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3620 -320 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 -320 0 0 {name=l136 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -320 0 1 {name=Mknm
+L=tcleval($ota(XMknm,L))
+W=tcleval($ota(XMknm,W))
+nf=tcleval($ota(XMknm,nf))
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 -350 0 0 {name=l137 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3880 -290 0 0 {name=l138 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 3880 -320 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -320 0 1 {name=l140 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -180 0 0 {name=Mn
 L=tcleval($ota(XMn,L))
 W=tcleval($ota(XMn,W))
 nf=tcleval($ota(XMn,nf))
@@ -419,8 +464,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3310 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 -200 0 0 {name=Mnm
+C {devices/lab_pin.sym} 3620 -210 0 1 {name=l141 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3620 -150 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 -180 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 -180 0 0 {name=l144 sig_type=std_logic lab=nm}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -180 0 1 {name=Mnm
 L=tcleval($ota(XMnm,L))
 W=tcleval($ota(XMnm,W))
 nf=tcleval($ota(XMnm,nf))
@@ -428,10 +476,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4030 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3280 -500 0 0 {name=l48 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 4060 -500 0 1 {name=l49 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 3400 -400 0 0 {name=l50 sig_type=std_logic lab=nm}
-C {devices/lab_pin.sym} 3960 -400 0 1 {name=l51 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 270 -700 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 -210 0 0 {name=l145 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 3880 -150 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 -180 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -180 0 1 {name=l148 sig_type=std_logic lab=nm}
+N 2960 -400 3110 -400 {}
+C {devices/lab_pin.sym} 3110 -400 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} -300 -320 0 0 {name=p8 lab=vcp}
+C {devices/ipin.sym} -300 -280 0 0 {name=p9 lab=vcn}
