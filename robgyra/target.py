@@ -11,15 +11,17 @@ TARGET = ROOT / "design" / "vco.toml"
 
 SECTIONS = {
     "target": ["f_min_mhz", "f_max_mhz", "f_center_mhz", "vdd", "load_ff", "amplitude_vpp", "supply_current_ma", "startup_us", "corners"],
-    "tank": ["c1_pf", "c1_units", "wiring_fraction"],
+    "tank": ["c1_pf", "c1_min_pf", "c1_max_pf", "c1_step_pf", "c1_units", "wiring_fraction", "x_wiring_fraction", "parasitic_max", "ota_ci_ff", "ota_co_ff"],
     "spread": ["gm", "parasitic", "mismatch", "margin"],
     "trim": ["n0", "nd", "codes", "bench_code", "nominal_code"],
     "ota": [
         "ix_ua", "input_range_v", "vcm", "rd_drop_v", "input_gm_re", "input_length_um", "gain_length_um",
         "gain_inversion_max", "tail_length_um", "tail_gm_id", "mirror_length_um", "mirror_gm_id",
-        "fold_length_um", "fold_gm_id", "correction_ratio", "ce_lag_deg", "ce_length_um",
+        "fold_length_um", "fold_gm_id", "cascode_length_um", "cascode_gm_id", "cascode_drop_v",
+        "correction_ratio", "ce_lag_deg", "ce_length_um",
     ],
-    "amplifier": ["r_kohm", "gm1_r"],
+    "amplifier": ["r_min_kohm", "r_max_kohm", "start_margin"],
+    "budget": ["supply_ua", "bias_block_ua", "amplitude_loop_ua", "dac_mirror_ratio"],
 }
 
 
@@ -60,6 +62,14 @@ def load(path=TARGET, limits=spice.LIMITS):
     target = data["target"]
     if not target["f_min_mhz"] < target["f_center_mhz"] < target["f_max_mhz"]:
         raise TargetError("the centre frequency must lie between f_min_mhz and f_max_mhz")
+    tank = data["tank"]
+    if not tank["c1_min_pf"] <= tank["c1_max_pf"]:
+        raise TargetError(f"tank.c1_min_pf = {tank['c1_min_pf']} lies above tank.c1_max_pf = {tank['c1_max_pf']}")
+    if not tank["parasitic_max"] < 1:
+        raise TargetError(f"tank.parasitic_max = {tank['parasitic_max']} must be a fraction of C1 below 1")
+    amplifier = data["amplifier"]
+    if not amplifier["r_min_kohm"] <= amplifier["r_max_kohm"]:
+        raise TargetError(f"amplifier.r_min_kohm = {amplifier['r_min_kohm']} lies above amplifier.r_max_kohm = {amplifier['r_max_kohm']}")
     trim = data["trim"]
     for key in ("bench_code", "nominal_code"):
         if not 0 <= trim[key] < trim["codes"]:
@@ -80,6 +90,6 @@ def load(path=TARGET, limits=spice.LIMITS):
 
 def trim_gain(data, code):
     trim = data["trim"]
-    if not 0 <= code < trim["codes"]:
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim["codes"]:
         raise TargetError(f"trim code {code} is not one of 0 to {trim['codes'] - 1}")
     return (trim["n0"] + code) / trim["nd"]

@@ -31,16 +31,16 @@ def terminal_line(config, line):
 
 
 @pytest.fixture(scope="session")
-def tables(tmp_path_factory, request):
-    """Tables of a reduced sweep (tt, ss and ff at 27 C, every length) in a folder of the session."""
-    folder = tmp_path_factory.mktemp("gmid")
-    terminal_line(request.config, f"gm/ID tables: sweeping tt, ss and ff at 27 C into {folder}")
+def tables(request):
+    """The build's tables of tt, ss and ff at 27 C, swept here only where they are missing or stale."""
+    folder = gmid.TABLES
+    terminal_line(request.config, f"gm/ID tables: reusing {folder}, sweeping what is missing or stale")
     started = time.monotonic()
     capture = request.config.pluginmanager.getplugin("capturemanager")
     with capture.global_and_fixture_disabled():
         status = gmid.main(["--process", *PROCESSES, "--temp", "27", "--jobs", "2", "--out", str(folder)])
     if status != 0:
-        pytest.fail(f"the reduced gm/ID sweep failed with status {status}")
+        pytest.fail(f"the gm/ID tables in {folder} could not be brought up to date (status {status})")
     terminal_line(request.config, f"gm/ID tables: ready in {time.monotonic() - started:.1f} s")
     return folder
 
