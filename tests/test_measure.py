@@ -1,6 +1,7 @@
 """OTA measurements on synthetic data"""
 
 import shutil
+from difflib import SequenceMatcher
 
 import numpy as np
 import pytest
@@ -18,6 +19,16 @@ FREQUENCY = np.arange(1, 31) * 1e6
 
 # tanh(x/a) has lost 10 % of its slope at x = a*atanh(sqrt(0.1))
 DROP_POINT = np.arctanh(np.sqrt(0.1))
+
+# Bad copies of the third IY sweep of dc_folder: case, line of the fault, message
+# The garbled field is the zero output at zero input, so a reader that takes it as 0.0 lets the run through.
+BAD_FILES = [
+    ("garbled.txt", 122, "line 122: not a number"),
+    ("nan.txt", 62, "line 62: value is not finite"),
+    ("no_header.txt", 1, "header reads"),
+    ("short_line.txt", 182, "line 182: 2 fields"),
+    ("empty.txt", None, "is empty"),
+]
 
 
 def transfer(gm0, positive, negative, vin=SWEEP):
@@ -116,7 +127,7 @@ def test_nan_in_sweep_fails():
 def test_unordered_sweep_fails():
     vin = SWEEP.copy()
     vin[[50, 51]] = vin[[51, 50]]
-    with pytest.raises(measure.MeasureError, match="not monotonic"):
+    with pytest.raises(measure.MeasureError, match="input sweep is not monotonic"):
         measure.input_range(vin, transfer(100e-6, 0.25, 0.25))
 
 
@@ -210,14 +221,7 @@ def test_read_table_good(tmp_path):
 
 @pytest.mark.parametrize(
     "case, message",
-    [
-        ("garbled.txt", "line 4: not a number"),
-        ("nan.txt", "line 3: value is not finite"),
-        ("no_header.txt", "header reads"),
-        ("short_line.txt", "line 3: 2 fields"),
-        ("empty.txt", "is empty"),
-        ("absent.txt", "not found"),
-    ],
+    [(case, message) for case, _, message in BAD_FILES] + [("absent.txt", "not found")],
 )
 def test_read_table_bad(case, message, report):
     with pytest.raises(measure.MeasureError, match=message) as error:
@@ -227,11 +231,29 @@ def test_read_table_bad(case, message, report):
 
 # Post script
 
+# The bad-input cases are the IY3 sweep of a sizing whose third IY was 40.5 uA. The good IY3 sweep
+# keeps their Gm whatever the sizing, so that a case differs from it only in its IY column and its fault.
+CASE_IY = 40.5
+CASE_GM = SLOPE * CASE_IY + 1e-6 * np.sin(2)
+
+
+def good_gm(iy):
+    gm = SLOPE * iy + 1e-6 * np.sin(np.arange(len(iy)))
+    gm[2] = CASE_GM
+    return gm
+
+
+def case_at(case, iy_ua):
+    """A bad-input case with its IY column moved to the sizing's third IY."""
+    text = (CASES / case).read_text()
+    return text.replace(f"{CASE_IY * 1e-6: .8e}", f"{iy_ua * 1e-6: .8e}")
+
+
 @pytest.fixture
 def dc_folder(tmp_path, ota_bias):
     """Run folder with a good sweep at every IY, ranges rising with IY."""
     iy = np.array(ota_bias["iy_ua"])
-    gm = SLOPE * iy + 1e-6 * np.sin(np.arange(len(iy)))
+    gm = good_gm(iy)
     for k, (current, slope) in enumerate(zip(iy, gm), start=1):
         write_dc(tmp_path / f"ota_dc_iy{k}.txt", SWEEP, transfer(slope, 0.21 + 0.03 * k, 0.2 + 0.03 * k), current)
     return tmp_path
@@ -249,7 +271,7 @@ def test_post_dc_good(dc_folder, ota_bias, report):
     assert found["input_range_mv"] == pytest.approx(230, abs=0.1)
 
     iy = np.array(ota_bias["iy_ua"])
-    gm = SLOPE * iy + 1e-6 * np.sin(np.arange(len(iy)))
+    gm = good_gm(iy)
     slope = np.linalg.lstsq(iy[:, None], gm, rcond=None)[0][0]
     expected_pct = 100 * np.max(np.abs(gm - slope * iy)) / np.ptp(gm)
     assert found["gm_nonlinearity_pct"] == pytest.approx(expected_pct, rel=1e-3)
@@ -263,13 +285,31 @@ def test_post_dc_missing_file(dc_folder):
     assert process.stdout == ""
 
 
-@pytest.mark.parametrize("case", ["garbled.txt", "nan.txt"])
-def test_post_dc_bad_file(case, dc_folder, report):
-    shutil.copy(CASES / case, dc_folder / "ota_dc_iy3.txt")
+def fault_block(good, bad):
+    """First line and length of the one block of good lines that bad changes or leaves out."""
+    blocks = [op for op in SequenceMatcher(None, good, bad, autojunk=False).get_opcodes() if op[0] != "equal"]
+    if len(blocks) != 1:
+        return None, len(blocks)
+    _, first, last, _, _ = blocks[0]
+    return first + 1, last - first
+
+
+@pytest.mark.parametrize("case, line, message", BAD_FILES)
+def test_post_dc_bad_file(case, line, message, dc_folder, ota_bias, report):
+    path = dc_folder / "ota_dc_iy3.txt"
+    bad = case_at(case, ota_bias["iy_ua"][2])
+
+    # Check that the case is the good sweep but for its one fault
+    if line is not None:
+        good = path.read_text().splitlines()
+        assert fault_block(good, bad.splitlines()) == (line, 1), f"{case} must differ from the good IY3 sweep at line {line} only"
+
+    path.write_text(bad)
     process = run_post("ota_dc", dc_folder)
     report(process.stderr.strip())
     assert process.returncode != 0
     assert "ota_dc_iy3.txt" in process.stderr
+    assert message in process.stderr
     assert process.stdout == ""
 
 
@@ -346,7 +386,7 @@ def test_post_ac_garbled(ac_folder):
     path.write_text("\n".join(lines) + "\n")
     process = run_post("ota_ac", ac_folder)
     assert process.returncode != 0
-    assert "ota_ac_iynom_out.txt line 6" in process.stderr
+    assert "ota_ac_iynom_out.txt line 6: not a number" in process.stderr
     assert process.stdout == ""
 
 
