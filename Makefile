@@ -1,19 +1,30 @@
 # Robgyra build
 
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+
+# Run every recipe, and the bench scripts that signoff starts, from the virtual environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = ota gyrator
 
 .PHONY: vco gmid sizing netlists layouts benches test unit signoff clean
 
-vco:
+# Virtual environment with the project and its test tools
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+vco: $(VENV)/installed
 	$(MAKE) --no-print-directory gmid
 	$(MAKE) --no-print-directory sizing
 	$(MAKE) --no-print-directory netlists layouts benches
 
 # gm/ID tables and the sizing tool
-gmid:
+gmid: $(VENV)/installed
 	$(PYTHON) -m robgyra gmid
 
 sizing:
@@ -49,17 +60,17 @@ benches:
 	$(PYTHON) -m robgyra.benches
 
 # Tests and sign-off, each stage timed
-test:
+test: $(VENV)/installed
 	@for stage in vco unit signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "=== make $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
-unit:
+unit: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: $(VENV)/installed
 	signoff run signoff/vco.toml; status=$$?; \
 	echo "Open rows in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

@@ -34,7 +34,7 @@ Findings of the first review
      - The gain-cell pole gives the gyrator a negative Q at 30 MHz, and the tank oscillates on its own.
      - serious
      - CE across RE cancels the excess phase, with a lead resistor in series with C as the fallback, and a gain-cell length of at most 0.25 um.
-     - The gyrator_ac bench gives the inductor Q at the IY that tunes 10, 20 and 30 MHz at every corner, and the row gyrator_q holds it at 5 or more at 30 MHz after extraction (5.9 at ss_cold, the least). tests/test_gyrator.py shows that the tank without the amplifier decays at every corner at the 10 and 30 MHz IY. The decay of the tank alone is slow (a tank Q of 8 to 85), and the loop model predicts 3 to 12 times that decay at tt, a listed miss of tests/test_gyrator.py.
+     - The gyrator_ac bench gives the inductor Q at the IY that tunes 10, 20 and 30 MHz at every corner, and the row gyrator_q holds it at 5 or more at 30 MHz after extraction (5.9 at ss_cold, the least). tests/test_gyrator.py shows that the tank without the amplifier decays at every corner at the 10 and 30 MHz IY. The decay of the tank alone agrees with the loop model within 20 % at tt, once the test kicks a and b apart instead of b alone (doc/gyrator.rst).
    * - R5
      - The trim range is short at the ss corner with high capacitance.
      - serious
@@ -167,3 +167,75 @@ Three more changes were made while the gyrator was built: one ix and one iy inpu
      - Noted. No row fails from it. The gyrator bench shows b 49 to 70 mV below vcm with a held at vcm.
 
 Change E survived the cases tried. The IY of the four OTAs stayed within about 1.4 % of their mean over 10 seeds, and the planted fault with g1's IY tail at half width lowered the frequency estimate by about 14 %, near the plan's 13 %. Change G's cost in loop gain (the oscillation needs Gm1*R of up to 4.9 against the plan's 2 to 3) is stated in doc/gyrator.rst and was not simulated further by the reviewer.
+
+Review of the core at the power budget
+--------------------------------------
+
+The whole oscillator on the schematic did not start at four of five corners, and with the amplifier raised until it did, the core drew 1.45 to 1.5 mA. The plan was revised (a smaller tank sized from a supply budget of 0.75 mA, half the IX, references at a quarter, R of 50 to 80 kOhm, a1 with IY1 a fixed multiple of IX1 and Gm1*R at twice the loop model's need). The first review of that revision found V1 to V3. The design built from it (C1 = C2 = 0.65 pF, C = 1.30 pF in eight units, R = 58 kOhm, IX = 15 uA, low-voltage cascodes on the OTA's output mirrors, CE for a lead of 3.25 degrees at tt) was then given, with the specification and the plan only, to a reviewer who had no part in it, and who worked cases by hand and in ngspice with the kit's models. Its findings are W1 to W8. The reviewer worked on the sizing before the correction ratio and CE were changed for Gm linearity (C1 = 0.70 pF, R = 54 kOhm), so its figures are about 5 % off the committed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - run20 cannot reach 20 MHz at ss and 70 C: the drift of the 2/gm_in term raises the trim gain needed to about 1.27 against the DAC's 1.236, and at code 31 f stays 2.4 % low, so supply current and THD would be read off 20 MHz.
+     - serious
+     - run20 keeps the code found at 27 C for its process and sets 20 MHz with itune at its own temperature.
+     - Not built yet. The rule stands in the pending rows of supply_current and thd. At 27 C the sizing report gives a trim gain needed of 0.873 to 1.149.
+   * - V2
+     - A clamp cannot hold the amplitude against the spread of excess gain (Gm1*R needed 1.4 to 3.9 over corners and range), and with 25 % parasitics and C = 2*C1, x swung 10 % more than `out`.
+     - serious
+     - An amplitude loop sets IY1 from a peak detector on `out`. C is sized so that x swings like b with the parasitics counted.
+     - The loop is not built yet, and its rule stands in the pending row of the limiter. tests/test_size.py checks the node capacitances by hand, and tests/test_gyrator.py holds the swing of x to that of b within 10 % at every corner (0.97 to 1.003 on the schematic).
+   * - V3
+     - The CI budget still counted 1 us per run, and CI would take about 79 minutes.
+     - serious
+     - Windows of settling plus 8 periods, unit tests that reuse the built gm/ID tables, and a time for every CI stage.
+     - tests/test_gmid.py now reuses build/gmid (16 s against a sweep of its own). `make test` and .ci/run print the time of every stage. The windows stand in the pending row of the top cell.
+   * - W1
+     - The phase window has little room. After extraction the OTA's lead at 30 MHz is 5.18 degrees at ss_cold (Q = 5.47) and 0.24 degrees at ff_hot, most of the 4.9 degree spread coming from temperature. The reviewer's estimate of the xhigh_po temperature coefficient, which ngspice drops, and a second model library moved ff_hot to 0.3 degrees and ss_hot below zero. Under mismatch, five of nine samples at ff_hot have a negative loss at 30 MHz (Q = -14 at worst) and one at ss_cold lies at Q = 4.20.
+     - serious
+     - CE moved to a lead of 3.25 degrees at tt on the schematic, which centres the extracted corners. The layout was ordered to keep the lag nodes short. signoff and the tool both use the kit's combined model library, so the second library is not taken. Not fixed: the temperature part of the spread, which needs a zero that tracks kT/q.
+     - gyrator_q in `signoff run` at every corner after extraction. The mismatch runs and their misses are listed in doc/gyrator.rst. Open.
+   * - W2
+     - The gyrator_ac post refused extracted runs at ff_hot because L turned negative at 78 MHz at the grid's lowest IY (5.7 uA, a third of the tuning bottom).
+     - moderate
+     - The resonance is the lowest crossing, and the search stops where L turns non-positive. The IY grid now spans the IY that the tuning can set (11 to 83 uA).
+     - tests/test_gyrator.py (resonance cases), and `signoff run` measures every corner. At 11.2 uA, one mismatch sample of ten still has x more than 100 mV from vcm at both corners and is refused, a listed miss.
+   * - W3
+     - a1 starts at up to 10 times the need (ff_hot, low end) and reaches the OTAs' input range within 30 to 90 ns, faster than an amplitude loop that must keep its ripple low for THD can follow.
+     - moderate
+     - A clamp sized for 0.2 V peak, or a start IY1 that follows itune, held to that at ff_hot at the low end.
+     - Not built yet. The rule stands in the pending row of the limiter. The oscillator test on the schematic shows the growth without a limiter (13 to 69 /us).
+   * - W4
+     - The supply margin to the 0.75 mA target is thin: the xhigh_po temperature coefficient adds about 11 uA at ss_hot, and the 60 uA for the bias block already holds 30 uA of cascode replicas at one finger each.
+     - moderate
+     - The replicas are to be narrow fingers at the same current density. The design target is half the limit, and the worst corner is at 708 uA.
+     - The rule stands in the pending row of the bias block. tests/test_size.py holds the committed core to the target at every corner.
+   * - W5
+     - Gm1*R over the need is exactly 2.00 at ss_cold at the top of the sweep, by construction, and the xhigh_po temperature coefficient at 0 C could take it to about 1.87.
+     - moderate
+     - No change. The tool sizes to what the simulator gives, and the drift of the need with the resistor's temperature coefficient belongs to the drift study, which is open.
+     - tests/test_size.py checks twice the need at both ends at every corner. tests/test_oscillator.py starts at ss_cold at the top end (growth 28 /us).
+   * - W6
+     - At ff_hot the inductor's loss is negative at the bottom of the range (Q = -68 on the schematic at 10 MHz, -25 after extraction), so the tank without R would grow.
+     - minor
+     - No change. The series resistance takes about 1 uS off a loss of about 20 uS from R.
+     - A listed miss of tests/test_gyrator.py. tests/test_oscillator.py starts at ff_hot at the low end.
+   * - W7
+     - The frequency drifts about -350 to -670 ppm/K with a fixed code, against the stretch row's 200 ppm/K.
+     - minor
+     - The drift study, which the plan leaves open.
+     - Not covered. The drift row is a stretch row without a bench.
+   * - W8
+     - The amplitude loop must set IY1 from about 6 uA (bottom) to 35 uA (ss_cold, top), and a1 lags 2 to 3.4 degrees at 10 MHz at the smallest IY1.
+     - minor
+     - The prediction takes a1's gm, phase and capacitances at the IY1 where the loop gain is one.
+     - tests/test_size.py checks that a1 sits where the loop gain is one at tt and ff_hot at the low end.
+
+The reviewer found sound: the cascodes' output conductance (0.035 to 0.30 uS at vcm and at most 0.42 uS at vcm +- 0.15 V, every corner), the tolerance of the cascode bias drop (0.30 to 0.45 V), Gm1*R tracking the resistor corner (about 10 at every corner), node a at vcm at every corner, the parasitic share on b (11 to 14 % of C1), the trim gain needed, the supply at 30 MHz (about 0.85 mA by estimate), the settling of the bias nodes (3 to 7 ns) and the mismatch of the quarter references (about 2.5 % of IY per OTA, which the trim absorbs).
