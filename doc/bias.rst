@@ -50,9 +50,9 @@ ff, low R and C                0.4984   0.4999   0.5015
 =============================  =======  =======  =======
 
 RE*IX stays within -0.4 % and +0.8 % of 0.5001 V. The op-amp leaves `a` 1.3 mV above `b`, which the
-length of R1 already absorbs. IX changes by 0.76 %/V at ss_cold and 0.64 %/V at ff_hot between 1.71 and 1.89 V, and by 0.62 %/V
-at tt between 1.8 and 1.89 V (operating points at each supply), which is inside the 2 %/V row. The
-tt point at 1.71 V is the false solution named below.
+length of R1 already absorbs. IX changes by 0.76 %/V at ss_cold and 0.64 %/V at ff_hot between
+1.71 and 1.89 V, and by 0.62 %/V at tt between 1.8 and 1.89 V (operating points at each supply),
+which is inside the 2 %/V row. The tt point at 1.71 V is the false solution named below.
 
 What is still open
 ------------------
@@ -61,8 +61,8 @@ What is still open
   The transient from `en` does not go there, so the bench must read every figure after a transient
   from `en`, and the start-up must be checked at 1.71 V.
 - In a transient, the current of a 0 V source in series with the load jumped by about 8 % between
-  time steps while the device currents stayed constant. The bench must read currents from the
-  devices' terminal voltages across a known resistor, not from such a source.
+  time steps while the device currents stayed constant. The bench must read each current as the
+  voltage across a known resistor in series, not from such a source.
 - The outputs for a1 (IX1/4 and IY1/4), the amplitude reference, the cascode replicas (vcp, vcn),
   the vcm divider with its kick tap, and the `en` inverter are not drawn yet. IY1/IX1 must be a
   whole number of output fingers. With 0.469 uA fingers, a1's `ix` takes 8 fingers and IY1/IX1 =
