@@ -7,7 +7,7 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = ota gyrator
+CELLS = ota gyrator trim_dac
 
 .PHONY: vco gmid sizing netlists layouts benches test unit signoff clean
 
@@ -37,6 +37,7 @@ netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.
 	$(PYTHON) -m robgyra.schematic $*
 
 netlist/gyrator.spice: xschem/ota.sch xschem/ota.sym
+netlist/trim_dac.spice: robgyra/trim_dac.py
 
 # Device cells and block layouts
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -54,6 +55,9 @@ build/gds/%.gds: layout/%.py layout/common.py build/devices/done
 
 # The gyrator places the OTA cell
 build/gds/gyrator.gds: build/gds/ota.gds
+
+# The trim DAC's devices and its layout follow its own module
+build/devices/done build/gds/trim_dac.gds: robgyra/trim_dac.py
 
 # Testbench decks
 benches:

@@ -8,6 +8,7 @@ import jinja2
 import numpy as np
 
 from robgyra import passives, sizing, target
+from robgyra import trim_dac
 
 TEMPLATES = sizing.ROOT / "benches"
 DECKS = sizing.ROOT / "build" / "benches"
@@ -176,7 +177,7 @@ def environment(templates=TEMPLATES):
 
 
 def context(data):
-    return bias(data) | gyrator(data)
+    return bias(data) | gyrator(data) | trim_dac.bench(data)
 
 
 def deck_text(name, data, templates=TEMPLATES):

@@ -11,6 +11,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from robgyra import benches, gyrator, measure, sizing  # noqa: E402
+from robgyra import trim_dac  # noqa: E402
 
 DC_COLUMNS = ["v-sweep", "i(vout)", "iy"]
 GM_COLUMNS = ["frequency", "i(vout)", "i(vout)", "iy", "iy"]
@@ -183,6 +184,8 @@ def gyrator_ac(folder, values):
 
 BENCHES = {"ota_dc": ota_dc, "ota_ac": ota_ac, "gyrator_ac": gyrator_ac}
 CONTEXTS = {"ota_dc": benches.bias, "ota_ac": benches.bias, "gyrator_ac": benches.context}
+BENCHES["trim_dac_dc"] = trim_dac.dc_figures
+CONTEXTS["trim_dac_dc"] = trim_dac.bench
 
 
 def main(arguments):
