@@ -7,7 +7,7 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = ota gyrator trim_dac
+CELLS = ota gyrator trim_dac bias
 
 .PHONY: vco gmid sizing netlists layouts benches test unit signoff clean
 
@@ -38,6 +38,7 @@ netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.toml robgyra/schematic.
 
 netlist/gyrator.spice: xschem/ota.sch xschem/ota.sym
 netlist/trim_dac.spice: robgyra/trim_dac.py
+netlist/bias.spice: robgyra/bias.py
 
 # Device cells and block layouts
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -58,6 +59,7 @@ build/gds/gyrator.gds: build/gds/ota.gds
 
 # The trim DAC's devices and its layout follow its own module
 build/devices/done build/gds/trim_dac.gds: robgyra/trim_dac.py
+build/devices/done build/gds/bias.gds: robgyra/bias.py
 
 # Testbench decks
 benches:

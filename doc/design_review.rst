@@ -239,3 +239,75 @@ The whole oscillator on the schematic did not start at four of five corners, and
      - tests/test_size.py checks that a1 sits where the loop gain is one at tt and ff_hot at the low end.
 
 The reviewer found sound: the cascodes' output conductance (0.035 to 0.30 uS at vcm and at most 0.42 uS at vcm +- 0.15 V, every corner), the tolerance of the cascode bias drop (0.30 to 0.45 V), Gm1*R tracking the resistor corner (about 10 at every corner), node a at vcm at every corner, the parasitic share on b (11 to 14 % of C1), the trim gain needed, the supply at 30 MHz (about 0.85 mA by estimate), the settling of the bias nodes (3 to 7 ns) and the mismatch of the quarter references (about 2.5 % of IY per OTA, which the trim absorbs).
+
+Review of the bias block and the trim DAC
+-----------------------------------------
+
+The plan took VREF from a resistor divider of vdd, which pushes the frequency by about -55 %/V. The bias block was therefore drawn as a current-mode bandgap with the kit's vertical pnp, and the trim DAC as an nfet unit array with a cascode and a 1:4 pfet mirror. Both cells, with the requirements of their issue and the netlists, were given to a reviewer who had no part in them, and who ran them in ngspice with the kit's models at the five corners, at 1.71 and 1.89 V, under mismatch (60 samples of the bias block and 120 of the DAC at tt) and with the xhigh_po temperature coefficient emulated by resistor lengths. The reviewer worked on the bias block with R1 = 10.0 um, four and thirteen drop units and an op-amp pair of W = 6 um, L = 1 um. The findings and what was done about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - finding
+     - failing case
+     - severity
+     - what was done, and what covers it
+   * - B1
+     - RE*IX under mismatch: 60 samples at tt spread 0.451 to 0.563 V (sigma 4.7 %), 42 of them more than 2 % from 0.5001 V. The op-amp's offset (sigma 3.3 mV against 118 mV across R1) gives 2.8 %, the pfet mirror 1.8 %. At 3 sigma this would take the whole trim range.
+     - serious
+     - Partly fixed. The op-amp pair was made four times larger in area (W = 12 um, L = 2 um). Larger mirror fingers (L = 4 um) and a larger op-amp were tried on the schematic and dropped, because the doubled capacitance of `pg` slowed the settling of IX to 0.5 to 0.7 us against the 0.5 us row. With the committed sizes, `signoff sim signoff/vco.toml bias_tran --corner tt --samples 10 --schematic` gives abs(RE*IX/0.5001 - 1) of 0.01 to 7.7 % (10 samples, against 0.35 to 8.9 % before). This is a score, not a row, and it is still too wide for the trim margin at 3 sigma. It stays open for the trim rows under mismatch (trim_accuracy_mismatch), which will show whether the DAC range covers it.
+   * - B2
+     - RE*IX off centre without mismatch: +1.47 % at tt and +2.08 % at ss_hot, over the 2 % row.
+     - moderate
+     - Fixed. R1 is 10.35 um. The row bias_re_ix holds it at every corner after extraction (doc/bias.rst).
+   * - B3
+     - vcn and vcp left only 0.30 to 0.34 V on the OTA's mirror devices, and about 0.25 V at the top of the tuning range, where the cascode fingers carry 1.9 times their design current.
+     - moderate
+     - Partly fixed. The drops are five and fifteen RE units, and the rows bias_cascode_drop_min and _max hold the drop of one full OTA cascode finger at its design current between 0.3 and 0.55 V at every corner. The drop at the largest IY is not checked yet. It belongs to the top-level benches, where the OTAs run at the ends of the tuning sweep.
+   * - B4
+     - The vkick tap has a source resistance of about 685 kOhm, so a DC load on `b` of 58 kOhm holds b - a at 3.9 mV instead of 50 mV.
+     - none for this core
+     - No change. With `en` low, every OTA on `b` is off and `b` has no DC path but leakage, so the tap sets it. The kick bench of the top level (V(b) - V(a) just before `en`) will check it.
+   * - B5
+     - vcm settles with a time constant of about 1.4 us after power-up, so an `en` within about 8 us of vdd starts the oscillator from a wrong kick.
+     - moderate
+     - Stated as an operating condition in doc/bias.rst (`en` no earlier than 8 us after vdd). No test.
+   * - B6
+     - With the xhigh_po temperature coefficient, IX spans 12.7 to 19.2 uA (ss_cold to ff_hot), outside the 20 % of the row, and the block with its delivered currents draws 67.8 uA at ff_hot.
+     - moderate
+     - The rows are judged in ngspice, which drops the coefficient. doc/bias.rst states that the IX tolerance holds in simulation only, and that the own-current row leaves out the delivered currents, which the OTAs' characterization counts.
+   * - B7
+     - IX overshoots to 2.7 to 4.3 times its final value for about 50 ns after `en`.
+     - minor
+     - No change. The top-level start-up bench will show whether the OTAs or the amplitude loop respond to it.
+   * - B8
+     - The agc window lies at 0.14 to 0.53 V and follows vcp, which falls to 0.19 V at ss_cold and 1.71 V.
+     - minor
+     - No change. The amplitude loop's driver must reach it. The row bias_agc_range holds the current left with `agc` at vss.
+   * - B9
+     - vamp - vcm moves 118.8 to 131.3 mV over 1.71 to 1.89 V.
+     - minor
+     - No change. The amplitude window (0.2 to 0.3 Vpp) is 20 % wide against 5 %.
+   * - D1
+     - After `en`, iy takes 0.95 to 1.01 us to reach 1 % at the lowest itune and code 0, because the 3.1 uA leg slews the 1350 um2 of gate on `pgate` from vdd.
+     - serious
+     - Not fixed. It is a risk for the startup rows, which the top-level startup bench (both ends of the itune range, from `en`) will judge. doc/trim_dac.rst states it.
+   * - D2
+     - At 1.71 V, ss_cold, 61.3 uA and code 31 the gain error is -1.01 %.
+     - moderate
+     - No change. The row holds 2 % at 1.8 V, and this case stays inside it.
+   * - D3
+     - iy moves 1.0 to 4.1 %/V with vdd (channel-length modulation of the 1:4 mirror), more than the bias block's pushing.
+     - moderate
+     - Not fixed. No row covers the DAC's pushing. doc/trim_dac.rst states it.
+   * - D4
+     - The itune pin reaches 1.336 V, which leaves 0.37 V at 1.71 V for the source of itune.
+     - minor
+     - Stated in doc/trim_dac.rst as the compliance that the itune source needs.
+   * - D5
+     - With 120 samples the steps run 1.055 to 1.797 %, and mean plus 3 sigma of the worst step is 1.82 % against 1.9 %.
+     - minor
+     - No change. The mismatch rows keep 10 samples, as the specification's other mismatch rows do.
+
+The reviewer found sound: the settling of IX (0.19 to 0.30 us at five corners and both supplies), the pushing of IX (0.015 to 0.094 %/V), recovery from a 50 mV supply step, a dip to 1.0 V and a 20 ns glitch on `en`, start-up from supply ramps of 1 to 100 us with `en` tied high, the en-low current (0.53 to 0.79 uA), the op-amp's tail headroom, IX against `agc`, IY1/IX1 under mismatch (4.92, sigma 1.5 %), the DAC's steps and gain over the corners at 1.71 and 1.89 V but for D2, and its off leakage.

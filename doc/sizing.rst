@@ -35,7 +35,7 @@ The tool sizes the core for the design target in the [budget] table of design/vc
 5. CE, two nfet capacitors from the input sources to vdd, is chosen by AC runs at three widths so that the OTA phase at the top frequency equals ce_lag_deg of the target at tt.
 6. The OTA is characterised at every corner with inp driven and inn at vcm, as in the gyrator (Gm at 1, 10, 20 and 30 MHz, excess phase at 10, 20 and 30 MHz, output conductance, input and output capacitance and supply current at eleven IY values), and the MIM and resistor corners are simulated. The supply current leaves out the cascode replica, which belongs to the bias block.
 7. R is the largest value from r_min_kohm to r_max_kohm whose 1/R is still at least the rest of the loss at 20 MHz at tt, so that R is the largest and most predictable part of the loss. It is split into a resistor to vdd and one to vss whose divider sets `a` at vcm.
-8. C1 is the largest value on the target's grid (c1_min_pf to c1_max_pf) for which the supply at 20 MHz fits the design target at every corner and the OTAs and the load on `a` and `b` stay under parasitic_max of C1. The supply counts the four gyrator OTAs, a1 at the IY1 where the loop gain is one (where the amplitude loop will hold it), the R split, itune, and, as estimates until those cells exist, the trim DAC's diode, the bias block and the limiter with its kick.
+8. C1 is the largest value on the target's grid (c1_min_pf to c1_max_pf) for which the supply at 20 MHz fits the design target at every corner and the OTAs and the load on `a` and `b` stay under parasitic_max of C1. The supply counts the four gyrator OTAs, a1 at the IY1 where the loop gain is one (where the amplitude loop will hold it), the R split, itune, and estimates of the trim DAC's own branch (IY/4), the bias block (bias_block_ua) and the limiter with its kick. The report then replaces the estimates of the DAC and the bias block with their own currents simulated from their netlists at each corner's itune and code, so the budget table of the report is measured for every part but the limiter.
 9. a1's IY1 is a fixed multiple of its IX1, the smallest multiple (to 0.001) that gives a Gm1*R of start_margin times the loop model's need at every corner and at both ends of the tuning sweep. Because IX1 is VREF/RX, Gm1 follows 1/R over the resistor corner and Gm1*R holds.
 
 Prediction

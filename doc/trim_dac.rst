@@ -109,3 +109,13 @@ gain_code14         1.0001           0.9947 to 1.0098 (sigma 0.52 %)
 ==================  ===============  ================
 
 The step rows are met in every sample. The gain under mismatch has no row, but its spread (at most 1.47 %) stays inside the 2 % that the trim range leaves for the DAC. Most of it comes from the pfet mirror: with 6 pfet fingers of L = 1.5 um the sigma of gain_code14 was 1.6 % on the schematic, and the present 12 fingers of L = 3 um bring it to about 0.5 to 0.9 %.
+
+Known limits
+------------
+
+These cases were found by the design review (doc/design_review.rst, D1 to D4) and no row covers them yet.
+
+- After `en` rises, `iy` takes 0.95 to 1.01 us to settle to 1 % at the lowest itune and code 0, because the leg current slews the gate of the pfet mirror down from vdd. The top-level startup bench at the low end of the tuning range will show what this costs.
+- `iy` moves by 1.0 to 4.1 %/V with vdd through the channel-length modulation of the 1:4 mirror, so the DAC pushes the frequency more than the bias block does.
+- The source of itune must comply up to 1.34 V at the pin (ss_cold, 61.3 uA, code 31), which leaves it 0.37 V at a supply of 1.71 V.
+- At 1.71 V, ss_cold, the highest itune and code 31 the gain error reaches -1.01 %, inside the 2 % row, which is judged at 1.8 V.

@@ -8,6 +8,7 @@ import jinja2
 import numpy as np
 
 from robgyra import passives, sizing, target
+from robgyra import bias as bias_block
 from robgyra import trim_dac
 
 TEMPLATES = sizing.ROOT / "benches"
@@ -177,7 +178,7 @@ def environment(templates=TEMPLATES):
 
 
 def context(data):
-    return bias(data) | gyrator(data) | trim_dac.bench(data)
+    return bias(data) | gyrator(data) | trim_dac.bench(data) | bias_block.bench(data)
 
 
 def deck_text(name, data, templates=TEMPLATES):

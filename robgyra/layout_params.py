@@ -2,7 +2,7 @@
 
 import sys
 
-from robgyra import trim_dac
+from robgyra import bias, trim_dac
 from robgyra.sizing import GYRATOR_CAP, OTA_MOS, OTA_PASSIVE, SizingError, load, mos_size
 
 # Every MOS unit is one finger with its gate contact on top, so that units can share diffusion
@@ -48,6 +48,7 @@ def units(data):
     model, side, _ = gyrator_unit(data)
     cells.append((GYRATOR_UNIT, model, {"w": side, "l": side}))
     cells += trim_dac.layout_units(data)
+    cells += bias.layout_units(data)
     return cells
 
 

@@ -11,6 +11,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from robgyra import benches, gyrator, measure, sizing  # noqa: E402
+from robgyra import bias as bias_block  # noqa: E402
 from robgyra import trim_dac  # noqa: E402
 
 DC_COLUMNS = ["v-sweep", "i(vout)", "iy"]
@@ -186,6 +187,8 @@ BENCHES = {"ota_dc": ota_dc, "ota_ac": ota_ac, "gyrator_ac": gyrator_ac}
 CONTEXTS = {"ota_dc": benches.bias, "ota_ac": benches.bias, "gyrator_ac": benches.context}
 BENCHES["trim_dac_dc"] = trim_dac.dc_figures
 CONTEXTS["trim_dac_dc"] = trim_dac.bench
+BENCHES["bias_tran"] = bias_block.tran_figures
+CONTEXTS["bias_tran"] = bias_block.bench
 
 
 def main(arguments):

@@ -1,9 +1,9 @@
 """Sizing report"""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-
-from robgyra import benches, headroom, loop, predict, size, sizing, target
+from robgyra import benches, bias, headroom, loop, predict, size, sizing, spice, target, trim_dac
 
 SWING = 0.15
 KICK = 0.05
@@ -11,9 +11,9 @@ PARTS = [
     ("gyrator", "four gyrator OTAs"),
     ("amplifier", "a1 where the loop gain is one"),
     ("divider", "load R split"),
-    ("itune", "itune (estimate)"),
-    ("dac", "trim DAC diode (estimate)"),
-    ("bias", "bias block with cascode bias (estimate)"),
+    ("itune", "itune at the corner's code"),
+    ("dac", "trim DAC own branch (simulated)"),
+    ("bias", "bias block own current, agc low (simulated)"),
     ("amplitude", "limiter and kick (estimate)"),
 ]
 
@@ -51,6 +51,18 @@ def shares(data, vco, corner, budget):
         model.node_b().capacitance / tank.c1 - 1,
         model.node_x().capacitance / tank.c - 1,
     )
+
+
+def cell_currents(data, budgets, work, workers=4):
+    """Own supply current of the bias block and the trim DAC at each corner's itune and code, from their netlists."""
+    def one(corner):
+        budget = budgets[corner]
+        found_bias = spice.run(bias.supply_body(data), corner, work / f"bias_{corner}").value("own_ua")
+        found_dac = spice.run(trim_dac.supply_body(data, budget["parts"]["itune"], budget["code"]), corner, work / f"dac_{corner}").value("own_ua")
+        return corner, found_bias, found_dac
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return {corner: (own_bias, own_dac) for corner, own_bias, own_dac in pool.map(one, budgets)}
 
 
 def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizing/report.md", netlist=None):
@@ -94,6 +106,12 @@ def write(target_path=target.TARGET, sizing_path=sizing.SIZING, out="build/sizin
     # Supply budget at the centre frequency
     nominal = trim["nominal_itune_ua"] * 1e-6
     budgets = {corner: size.corner_budget(vco, data, corner, nominal) for corner in corners}
+
+    # Replace the estimates of the bias block and the DAC with their simulated currents
+    for corner, (own_bias, own_dac) in cell_currents(data, budgets, work / "cells").items():
+        parts = budgets[corner]["parts"]
+        parts["bias"], parts["dac"] = own_bias, own_dac
+        budgets[corner]["total"] = sum(parts.values())
     centre = vco["target"]["f_center_mhz"]
     lines += [f"## Supply current at {centre} MHz", ""]
     lines += ["| part (uA) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]

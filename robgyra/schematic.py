@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from robgyra import trim_dac
+from robgyra import bias, trim_dac
 from robgyra.sizing import (
     GYRATOR_CAP,
     GYRATOR_OTA,
@@ -142,6 +142,7 @@ CELLS = {
     "ota": Cell(OTA_PORTS, ota_instances, ota_tcl),
     "gyrator": Cell(GYRATOR_PORTS, gyrator_instances, gyrator_tcl, uses=("ota",)),
     "trim_dac": Cell(trim_dac.PORTS, trim_dac.instances, trim_dac.tcl),
+    "bias": Cell(bias.PORTS, bias.instances, bias.tcl),
 }
 
 

@@ -159,6 +159,48 @@ def tcl(data):
     return [(name, key, value) for name, found in instances(data).items() for key, value in found["parameters"].items()]
 
 
+def netlist(data):
+    """The cell as a SPICE subcircuit, for the sizing report."""
+    lines = [f".subckt trim_dac {' '.join(PORTS)}"]
+    for name, found in instances(data).items():
+        words = [name, *found["nets"], found["model"]] + [f"{key}={value}" for key, value in found["parameters"].items()]
+        lines.append(" ".join(words))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+SUPPLY_DECK = """* trim DAC supply current
+{netlist}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+iitune 0 itune dc {itune}u
+{trims}
+ven en 0 dc {{vdd}}
+viy iy load dc 0
+{loads}
+xdut itune {ports} en iy vdd vss trim_dac
+.control
+set num_threads=1
+op
+let own_ua = (-i(vdd) - i(viy))*1e6
+print own_ua
+.endc
+.end
+"""
+
+
+def supply_body(data, itune_ua, code):
+    """Deck body whose own_ua is the DAC's supply current less IY at one itune and code."""
+    found = read(data)
+    values = bench(data)
+    load = values["trim_dac_load"]
+    bits = range(found["bits"] - 1, -1, -1)
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 dc {'{vdd}' if (code >> bit) & 1 else 0}" for bit in bits)
+    loads = "\n".join(f"xload{index} load load vss vss {load['model']} L={load['l']} W={load['w']} nf=1" for index in range(1, load["count"] + 1))
+    return SUPPLY_DECK.format(netlist=netlist(data).rstrip("\n"), itune=itune_ua, trims=trims, loads=loads,
+                              ports=" ".join(f"trim{bit}" for bit in bits))
+
+
 # Layout units
 
 MOS_LAYOUT = {"nf": 1, "guard": 0, "topc": 1, "botc": 0}
