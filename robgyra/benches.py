@@ -9,7 +9,7 @@ import numpy as np
 
 from robgyra import passives, sizing, target
 from robgyra import bias as bias_block
-from robgyra import trim_dac
+from robgyra import top, trim_dac
 
 TEMPLATES = sizing.ROOT / "benches"
 DECKS = sizing.ROOT / "build" / "benches"
@@ -178,7 +178,7 @@ def environment(templates=TEMPLATES):
 
 
 def context(data):
-    return bias(data) | gyrator(data) | trim_dac.bench(data) | bias_block.bench(data)
+    return bias(data) | gyrator(data) | trim_dac.bench(data) | bias_block.bench(data) | top.bench(data)
 
 
 def deck_text(name, data, templates=TEMPLATES):
@@ -193,7 +193,7 @@ def deck_text(name, data, templates=TEMPLATES):
 def render(templates=TEMPLATES, decks=DECKS, sizing_path=sizing.SIZING):
     """Render every deck template with the sizing file's values."""
     values = context(sizing.load(sizing_path))
-    sources = sorted(Path(templates).glob("*.sp.j2"))
+    sources = sorted(path for path in Path(templates).glob("*.sp.j2") if not path.name.startswith("_"))
     if not sources:
         raise BenchError(f"no deck templates in {templates}")
 

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from robgyra import benches, gyrator, measure, sizing  # noqa: E402
 from robgyra import bias as bias_block  # noqa: E402
-from robgyra import trim_dac  # noqa: E402
+from robgyra import top, trim_dac  # noqa: E402
 
 DC_COLUMNS = ["v-sweep", "i(vout)", "iy"]
 GM_COLUMNS = ["frequency", "i(vout)", "i(vout)", "iy", "iy"]
@@ -189,6 +189,8 @@ BENCHES["trim_dac_dc"] = trim_dac.dc_figures
 CONTEXTS["trim_dac_dc"] = trim_dac.bench
 BENCHES["bias_tran"] = bias_block.tran_figures
 CONTEXTS["bias_tran"] = bias_block.bench
+for name, figures in top.BENCHES.items():
+    BENCHES[name], CONTEXTS[name] = figures, top.bench
 
 
 def main(arguments):

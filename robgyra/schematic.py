@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from robgyra import bias, trim_dac
+from robgyra import bias, trim_dac, vco
 from robgyra.sizing import (
     GYRATOR_CAP,
     GYRATOR_OTA,
@@ -143,6 +143,7 @@ CELLS = {
     "gyrator": Cell(GYRATOR_PORTS, gyrator_instances, gyrator_tcl, uses=("ota",)),
     "trim_dac": Cell(trim_dac.PORTS, trim_dac.instances, trim_dac.tcl),
     "bias": Cell(bias.PORTS, bias.instances, bias.tcl),
+    "vco": Cell(vco.PORTS, vco.instances, vco.tcl, uses=vco.USES),
 }
 
 
