@@ -38,16 +38,7 @@ SETTLE_BAND = 0.01
 
 # Sizing section
 
-def positive(value, what, error):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise error(f"{what} must be a positive number, not {value!r}")
-    return value
-
-
-def count(value, what, error):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise error(f"{what} must be a whole number of at least 1, not {value!r}")
-    return value
+positive, count = sizing.positive, sizing.count
 
 
 def section(data, result):
@@ -247,15 +238,7 @@ def tcl(data):
 
 
 def netlist(data):
-    """The cell as a SPICE subcircuit, for the sizing probe and the tests."""
-    lines = [f".subckt bias {' '.join(PORTS)}"]
-    for name, model, nets, parameters in devices(data):
-        words = [name, *nets, model] + [f"{key}={value}" for key, value in parameters.items()]
-        if model == RESISTOR:
-            words.append("mult=1")
-        lines.append(" ".join(words))
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return sizing.subcircuit("bias", PORTS, instances(data))
 
 
 # Layout units

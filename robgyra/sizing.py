@@ -1,5 +1,6 @@
 """Sizing file access"""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -93,3 +94,27 @@ def mos_size(data, group, units=1):
         raise SizingError(f"{units} of the {device['fingers']} fingers of OTA device {group} is not a whole number of fingers")
     fingers = int(fingers)
     return device["model"], device["w"] * fingers, device["l"], fingers
+
+
+def positive(value, what, error=SizingError):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise error(f"{what} must be a positive number, not {value!r}")
+    return value
+
+
+def count(value, what, error=SizingError):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise error(f"{what} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def subcircuit(cell, ports, instances):
+    """A cell as SPICE text from its instances by name, with mult=1 on the poly resistors as the kit's symbols write it."""
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for name, found in instances.items():
+        words = [name, *found["nets"], found["model"]] + [f"{key}={value}" for key, value in found["parameters"].items()]
+        if found["model"].startswith("sky130_fd_pr__res_"):
+            words.append("mult=1")
+        lines.append(" ".join(words))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

@@ -27,16 +27,7 @@ POINTS = ("low", "nominal", "high")
 
 # Sizing section
 
-def positive(value, what, error):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise error(f"{what} must be a positive number, not {value!r}")
-    return value
-
-
-def count(value, what, error):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise error(f"{what} must be a whole number of at least 1, not {value!r}")
-    return value
+positive, count = sizing.positive, sizing.count
 
 
 def section(data):
@@ -160,13 +151,7 @@ def tcl(data):
 
 
 def netlist(data):
-    """The cell as a SPICE subcircuit, for the sizing report."""
-    lines = [f".subckt trim_dac {' '.join(PORTS)}"]
-    for name, found in instances(data).items():
-        words = [name, *found["nets"], found["model"]] + [f"{key}={value}" for key, value in found["parameters"].items()]
-        lines.append(" ".join(words))
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return sizing.subcircuit("trim_dac", PORTS, instances(data))
 
 
 SUPPLY_DECK = """* trim DAC supply current

@@ -57,12 +57,4 @@ def tcl(data):
 
 
 def netlist(data):
-    """The top as a SPICE subcircuit, for studies before the schematic."""
-    lines = [f".subckt vco {' '.join(PORTS)}"]
-    for name, model, nets, parameters in devices(data):
-        words = [name, *nets, model] + [f"{key}={value}" for key, value in parameters.items()]
-        if model == passives.RESISTOR:
-            words.append("mult=1")
-        lines.append(" ".join(words))
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return sizing.subcircuit("vco", PORTS, instances(data))
