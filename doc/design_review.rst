@@ -191,7 +191,7 @@ The whole oscillator on the schematic did not start at four of five corners, and
      - A clamp cannot hold the amplitude against the spread of excess gain (Gm1*R needed 1.4 to 3.9 over corners and range), and with 25 % parasitics and C = 2*C1, x swung 10 % more than `out`.
      - serious
      - An amplitude loop sets IY1 from a peak detector on `out`. C is sized so that x swings like b with the parasitics counted.
-     - The loop is not built yet, and its rule stands in the pending row of the limiter. tests/test_size.py checks the node capacitances by hand, and tests/test_gyrator.py holds the swing of x to that of b within 10 % at every corner (0.97 to 1.003 on the schematic).
+     - The loop is not built yet, and its rule stands in the pending row of the limiter. The built cells fail this fix: with a1 at zero IY1 the core holds a large-signal oscillation after `en`, so a loop on IY1 alone cannot hold the amplitude (signoff/pending). tests/test_size.py checks the node capacitances by hand, and tests/test_gyrator.py holds the swing of x to that of b within 10 % at every corner (0.97 to 1.003 on the schematic).
    * - V3
      - The CI budget still counted 1 us per run, and CI would take about 79 minutes.
      - serious

@@ -61,7 +61,7 @@ ff_cold    -109.4     19.9       11.1       47.8                86.6            
 ff_hot     -24.6      -255.0     96.3       49.5                86.5             -0.24 deg
 =========  =========  =========  =========  ==================  ===============  ==================
 
-The row gyrator_q (at least 5) is met at every corner, and the OTA's lead at 30 MHz lies inside the window of 0 to 5.7 degrees at every corner. The corners fill 4.9 of the 5.7 degrees. ss_cold lies about 0.5 degrees from Q = 5, and ff_hot 0.24 degrees from a negative loss. At the ff corners the loss is negative at 10 MHz (and at 20 MHz at ff_hot), from the lag of the OTAs at small IY. The series resistance there is -100 to -340 Ohm, which adds -0.3 to -1 uS to the tank's loss against 1/R of about 20 uS, so the oscillator does not notice it. The tank of the gyrator alone, without R, grows at ff_hot at the 10 MHz IY (a listed miss of tests/test_gyrator.py).
+The row gyrator_q (at least 5) is met at every corner at small signal, and the OTA's lead at 30 MHz lies inside the window of 0 to 5.7 degrees at every corner. At large swing the tank's loss turns negative, so the core with a1 at zero IY1 holds a large oscillation after `en` (failing, signoff/pending). The corners fill 4.9 of the 5.7 degrees. ss_cold lies about 0.5 degrees from Q = 5, and ff_hot 0.24 degrees from a negative loss. At the ff corners the loss is negative at 10 MHz (and at 20 MHz at ff_hot), from the lag of the OTAs at small IY. The series resistance there is -100 to -340 Ohm, which adds -0.3 to -1 uS to the tank's loss against 1/R of about 20 uS, so the oscillator does not notice it. The tank of the gyrator alone, without R, grows at ff_hot at the 10 MHz IY (a listed miss of tests/test_gyrator.py).
 
 Under mismatch
 --------------
